@@ -1,0 +1,143 @@
+# ==============================================================================
+# settle.py  Time-domain means, crossings and settling times
+# ==============================================================================
+import numpy as np
+
+from ginslice import MeasureError
+
+TAIL = 100e-9
+MINIMUM_WINDOW_SAMPLES = 3
+
+
+# ------------------------------------------------------------------------------
+# Time-weighted means
+# ------------------------------------------------------------------------------
+def window_mean(time, values, start, stop, minimum_samples=MINIMUM_WINDOW_SAMPLES):
+    """Time-weighted mean of the linearly interpolated trace over [start, stop]."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window {start:.4g} s to {stop:.4g} s lies outside the run "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < minimum_samples:
+        raise MeasureError(f"{inside} samples from {start:.4g} s to {stop:.4g} s, "
+                           f"at least {minimum_samples} needed")
+    area = integral_at(time, values, np.array([start, stop]))
+    return (area[1] - area[0]) / (stop - start)
+
+
+def tail_mean(time, values, length=TAIL):
+    return window_mean(time, values, time[-1] - length, time[-1])
+
+
+def integral_at(time, values, points):
+    """Exact integral of the linear interpolant from time[0] to each point."""
+    steps = np.diff(time)
+    running = np.concatenate(([0.0], np.cumsum(steps * (values[1:] + values[:-1]) / 2)))
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    offset = points - time[index]
+    slope = (values[index + 1] - values[index]) / steps[index]
+    return running[index] + values[index] * offset + slope * offset**2 / 2
+
+
+# ------------------------------------------------------------------------------
+# Crossings and settling
+# ------------------------------------------------------------------------------
+def crossings(time, values, level, direction):
+    """Interpolated times where the trace passes level, rising or falling."""
+    above = values >= level
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def settled_from(time, settled, what):
+    """Time of the first sample of the final settled run.
+
+    The sample after the last unsettled one closes the unsettled interval, so
+    the result is late by at most one time step.
+    """
+    if len(settled) == 0 or not settled[-1]:
+        raise MeasureError(f"{what}: not settled at the last sample")
+    unsettled = np.flatnonzero(~settled)
+    if len(unsettled) == 0:
+        return time[0]
+    return time[unsettled[-1] + 1]
+
+
+# ------------------------------------------------------------------------------
+# Wake-up from power-down
+# ------------------------------------------------------------------------------
+def wake_time(data, window=5e-3):
+    """Microseconds from pd release until out and ref agree within the window."""
+    time, vout, vref, idd, pd = (data[name] for name in ("time", "vout", "vref", "idd", "pd"))
+    supply = data["vdd"][-1]
+
+    releases = crossings(time, pd, supply / 2, "fall")
+    if len(releases) == 0:
+        raise MeasureError("wakeup: no pd release")
+    release = releases[-1]
+
+    active = tail_mean(time, idd)
+    if active <= 0:
+        raise MeasureError(f"wakeup: active supply current {active:.4g} A is not positive")
+
+    settled = ((np.abs(vout - vref) < window) & (idd > active / 2)
+               & (vout > 0.4) & (vout < supply - 0.1))
+    if np.all(settled):
+        raise MeasureError("wakeup: settled throughout, pd had no effect")
+    end = settled_from(time, settled, "wakeup")
+    if end < release:
+        raise MeasureError("wakeup: settled before pd release")
+    return (end - release) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up
+# ------------------------------------------------------------------------------
+def start_time(data, band=0.05):
+    """Reference start-up in ns after the supply ramp and after a pd pulse."""
+    time, vdd, pd, iref, istart = (data[name] for name in ("time", "vdd", "pd", "iref", "istart"))
+    supply = vdd[-1]
+
+    final = tail_mean(time, iref)
+    if not 5e-6 <= final <= 20e-6:
+        raise MeasureError(f"startup: final reference current {final * 1e6:.4g} uA "
+                           "outside 5 to 20 uA")
+    kick = tail_mean(time, np.abs(istart))
+    if kick >= 0.01 * final:
+        raise MeasureError(f"startup: start-up device still carries {kick * 1e9:.4g} nA")
+
+    ramped = np.flatnonzero(np.abs(vdd - supply) <= 0.01 * supply)
+    ramp_end = time[ramped[0]]
+    pulse_start = first_after(crossings(time, pd, supply / 2, "rise"), ramp_end, "pd pulse")
+    release = first_after(crossings(time, pd, supply / 2, "fall"), pulse_start, "pd release")
+
+    inside = np.abs(iref - final) <= band * final
+    before = time < pulse_start
+    first = settled_from(time[before], inside[before], "startup before the pd pulse") - ramp_end
+    after = time >= release
+    second = settled_from(time[after], inside[after], "startup after pd release") - release
+
+    return max(first, second, 0.0) * 1e9, final * 1e6
+
+
+def first_after(times, start, what):
+    later = times[times > start]
+    if len(later) == 0:
+        raise MeasureError(f"startup: no {what}")
+    return later[0]
+
+
+# ------------------------------------------------------------------------------
+# Power-down current
+# ------------------------------------------------------------------------------
+def pd_current(data):
+    """Microamperes, time-weighted over the last 100 ns."""
+    current = tail_mean(data["time"], data["idd"])
+    if current <= 0:
+        raise MeasureError(f"pdcur: supply current {current:.4g} A is not positive")
+    return current * 1e6
