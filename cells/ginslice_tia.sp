@@ -33,6 +33,6 @@ XRsink  sink_s vss  vss        rppd w=0.5u l=19u   b=0           ; 10 kohm degen
 
 * power-down clamps
 XMpd1   in    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum, adds little to the input node
-XMpd2   d1    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
-XMpd3   d2    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+XMpd2   d1    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; as XMpd1
+XMpd3   d2    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; as XMpd1
 .ends ginslice_tia

@@ -23,6 +23,8 @@ def read(path, columns, scale="time", minimum_rows=2):
 
     header, rows = lines[0], lines[1:]
     check_header(path.name, header, columns, scale)
+    if not rows:
+        raise MeasureError(f"{path.name}: no data rows")
     values = parse_rows(path.name, header, rows)
 
     keep = np.append(np.diff(values[:, 0]) != 0, True)

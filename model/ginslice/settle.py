@@ -117,6 +117,11 @@ def start_time(data, band=0.05):
     release = first_after(crossings(time, pd, supply / 2, "fall"), pulse_start, "pd release")
 
     inside = np.abs(iref - final) <= band * final
+    if inside[0]:
+        raise MeasureError("startup: reference current inside the band before the ramp")
+    if np.all(inside[(time >= pulse_start) & (time <= release)]):
+        raise MeasureError("startup: reference current stays on through the pd pulse")
+
     before = time < pulse_start
     first = settled_from(time[before], inside[before], "startup before the pd pulse") - ramp_end
     after = time >= release

@@ -1,0 +1,64 @@
+* capture.sp  Dark operating point of the whole path, loop closed or opened
+.include ../cells/ginslice_core.sp
+.include photodiode.inc
+
+* supplies
+Vdd     vdd   0     {vdd}
+Vss     vss   0     0
+Vpd     pd    0     0
+Vcath   cath  0     {vdd}
+
+* dark photodiode
+Xpd     in1 in2 in3 in4 in5 in6 in7 in8 cath photodiode
+
+* macro built as in ginslice_frontend, with the sink line switched by mode
+* (0 loop closed, 1 sinks on vs0, 2 sinks off)
+.param mode=0
+Xcore   in1 in2 in3 in4 in5 in6 in7 in8 out vcore pd vdd vss ginslice_core
+Rclose  vsink vcore {mode == 0 ? 1 : 1e12}
+Ropen   vs0   vcore {mode == 1 ? 1 : 1e12}
+Roff    vcore vss   {mode == 2 ? 1 : 1e12}
+Xrep    inr   sr    sr    vs0   pd    vdd   vss   ginslice_tia
+XCdum   inr   vss   cap_cmim w=34.2u l=34.2u
+Xref    sr    ref   pd    vdd   vss   ginslice_refunit
+Cw_sr   sr    vss   15f
+Xloop   out   ref   vsink vs0   ib    bgood pd    vdd   vss   ginslice_loop
+Xbias   ib    bgood pd    vdd   vss   ginslice_bias
+Cw_vs0  vs0   vss   20f
+Cw_ib   ib    vss   10f
+Cout    out   0     150f
+Cref    ref   0     150f
+
+.control
+* loop closed
+op
+let offset_closed_mv = 1e3 * (v(out) - v(ref))
+let sinks = vector(8)
+let sinks[0] = @n.xcore.xs1.xmsink.nsg13_lv_nmos[ids]
+let sinks[1] = @n.xcore.xs2.xmsink.nsg13_lv_nmos[ids]
+let sinks[2] = @n.xcore.xs3.xmsink.nsg13_lv_nmos[ids]
+let sinks[3] = @n.xcore.xs4.xmsink.nsg13_lv_nmos[ids]
+let sinks[4] = @n.xcore.xs5.xmsink.nsg13_lv_nmos[ids]
+let sinks[5] = @n.xcore.xs6.xmsink.nsg13_lv_nmos[ids]
+let sinks[6] = @n.xcore.xs7.xmsink.nsg13_lv_nmos[ids]
+let sinks[7] = @n.xcore.xs8.xmsink.nsg13_lv_nmos[ids]
+let sink_min_ua = 1e6 * vecmin(sinks)
+let vs0_closed = v(vs0)
+print offset_closed_mv sink_min_ua vs0_closed
+
+* sinks on vs0, open-loop offset
+alterparam mode = 1
+reset
+op
+let offset_open_mv = 1e3 * (v(out) - v(ref))
+let out_open_mv = 1e3 * v(out)
+print offset_open_mv out_open_mv
+
+* sinks off, highest reach of out
+alterparam mode = 2
+reset
+op
+let out_off_mv = 1e3 * v(out)
+print out_off_mv
+.endc
+.end

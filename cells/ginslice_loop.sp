@@ -1,0 +1,92 @@
+* ==============================================================================
+* ginslice_loop.sp  Offset-cancellation loop with preset and acquire timer
+* ==============================================================================
+.subckt ginslice_loop out ref vsink vs0 ib bgood pd vdd vss
+
+* bias from the reference
+XMib    ib    ib    vss   vss  sg13_lv_nmos w=20u l=2u ng=4      ; takes the 10 uA reference
+XMpdib  ib    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum, holds ib low in power-down
+
+* standing current and its sink copy
+XMi0    p0    ib    vss   vss  sg13_lv_nmos w=15u l=2u ng=3      ; I0 = 7.5 uA, 4.5 uA at slow_cold
+XMp0d   p0    p0    vdd   vdd  sg13_lv_pmos w=4u  l=1u           ; L = 1u for matching to XMp0
+XMp0    vs0   p0    vdd   vdd  sg13_lv_pmos w=4u  l=1u           ; mirror 1:1 into the sink copy
+XMs0    vs0   vs0   s0    vss  sg13_lv_nmos w=2u  l=1u           ; same as a slice sink
+XRs0    s0    vss   vss        rppd w=0.5u l=19u b=0             ; same degeneration as a slice sink
+Cw_vs0  vs0   vss   10f
+
+* input low-pass on out
+XRlp    out   outlp vss        rppd w=0.5u l=38.4u b=0           ; 20 kohm
+XClp    outlp vss              cap_cmim w=11.5u l=11.5u          ; 0.2 pF and the pair gates, pole near 15 MHz
+
+* symmetrical OTA
+* The NMOS mirror is cascoded, so xn sits near vsink and the PMOS mirrors see
+* equal drain voltages. Subthreshold DIBL otherwise gives several mV of offset.
+XM1a    xa    outlp tail  vss  sg13_lv_nmos w=20u l=2u ng=4      ; long L for low VT, weak inversion at the lowest CM
+XM1b    xb    ref   tail  vss  sg13_lv_nmos w=20u l=2u ng=4      ; matches XM1a, 0.6 mV sigma
+XMp1a   xa    xa    vdd   vdd  sg13_lv_pmos w=8u  l=2u           ; 0.6 mV sigma, carries the 8 uA of acquire
+XMp1b   xb    xb    vdd   vdd  sg13_lv_pmos w=8u  l=2u           ; matches XMp1a
+XMp2a   vsink xa    vdd   vdd  sg13_lv_pmos w=8u  l=2u           ; matches XMp1a, out above ref raises vsink
+XMp2b   xn    xb    vdd   vdd  sg13_lv_pmos w=8u  l=2u           ; matches XMp2a
+XMn3c   xn    xn    nc    vss  sg13_lv_nmos w=4u  l=1u           ; cascode diode, sets nc equal to nd
+XMn3    nc    nc    vss   vss  sg13_lv_nmos w=8u  l=4u ng=2      ; 0.7 mV sigma
+XMn4c   vsink xn    nd    vss  sg13_lv_nmos w=4u  l=1u           ; plain cascode, vsink stays above 0.35 V
+XMn4    nd    nc    vss   vss  sg13_lv_nmos w=8u  l=4u ng=2      ; matches XMn3
+
+* tail, track and acquire
+XMt     tt1   ib    vss   vss  sg13_lv_nmos w=2u  l=2u           ; 1 uA sets the track crossover near 0.4 MHz
+XMst    tail  run   tt1   vss  sg13_lv_nmos w=2u  l=0.13u        ; switch, 5 mV drop, off during the preset
+XMta    ta1   ib    vss   vss  sg13_lv_nmos w=14u l=2u ng=2      ; 7 uA more, tail eight times larger in acquire
+XMsa1   ta2   acq   ta1   vss  sg13_lv_nmos w=2u  l=0.13u        ; switch, on in acquire
+XMsa2   tail  run   ta2   vss  sg13_lv_nmos w=2u  l=0.13u        ; switch, off during the preset
+Cw_tail tail  vss   5f
+
+* integrator
+XCint   vsink vss              cap_cmim w=57.7u l=57.7u          ; 5 pF with the 15 uS pair gives the track crossover
+
+* low-pass bypass in acquire
+XMbyn   out   acq   outlp vss  sg13_lv_nmos w=2u  l=0.13u        ; with the PMOS, a few kohm across 0.45 to 0.9 V
+XMbyp   out   acqn  outlp vdd  sg13_lv_pmos w=4u  l=0.13u        ; twice the NMOS for the weaker hole mobility
+
+* preset source
+* The preset drives vsink from an eight-times copy of the vs0 diode, because
+* vs0 alone would take 0.4 us to charge the integrator.
+XMp8    p8    p0    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4      ; eight times I0
+XMp8s   vpre  run   p8    vdd  sg13_lv_pmos w=8u  l=0.13u        ; off after the preset
+XMs8    vpre  vpre  s8    vss  sg13_lv_nmos w=16u l=1u ng=8      ; eight slice sinks in parallel
+XRs8    s8    vss   vss        rppd w=4u l=19u b=0               ; one eighth of a sink degeneration
+XMprn   vsink preset vpre vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum, its leakage at fast_hot offsets the OTA
+XMprp   vsink run   vpre  vdd  sg13_lv_pmos w=0.5u l=0.13u       ; minimum, as XMprn
+XMpdp   vpre  pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum pull-down
+
+* preset delay after bgood
+XRpre   bgood prc   vss        rppd w=0.5u l=384u b=0            ; 200 kohm
+XCpre   prc   vss              cap_cmim w=21.6u l=21.6u          ; 0.7 pF, about 100 ns for vpre to settle
+XMprst  prc   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; resets the delay in power-down
+XMi1n   preset prc  vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter
+XMi1p   preset prc  vdd   vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMOS for a mid-rail trip
+XMi2n   run   preset vss  vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter
+XMi2p   run   preset vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMOS for a mid-rail trip
+
+* acquire timer from bgood
+* The RC ends acquire at least 0.5 us after the preset with bcs passives. The
+* loop benches force acquire_rc to select a mode.
+XRacq   bgood acquire_rc vss   rppd w=0.5u l=692u b=0            ; 360 kohm
+XCacq   acquire_rc vss         cap_cmim w=44.7u l=44.7u          ; 3 pF, 0.75 us at typical
+XMarst  acquire_rc pd  vss vss sg13_lv_nmos w=0.5u l=0.13u       ; resets the timer in power-down
+XMi3n   acq   acquire_rc vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum inverter
+XMi3p   acq   acquire_rc vdd vdd sg13_lv_pmos w=1u  l=0.13u      ; twice the NMOS for a mid-rail trip
+XMi4n   acqn  acq   vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter
+XMi4p   acqn  acq   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMOS for a mid-rail trip
+
+* power-down
+XMinvn  pdb   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter
+XMinvp  pdb   pd    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMOS for a mid-rail trip
+XMpu0   p0    pdb   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       ; minimum pull-ups, hold the PMOS gates off
+XMpua   xa    pdb   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       ; minimum
+XMpub   xb    pdb   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       ; minimum
+XMpdn   xn    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum pull-downs, hold the NMOS gates off
+XMpdc   nc    pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum
+XMpds   vsink pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum, pulls vsink to vss
+XMpd0   vs0   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum, pulls vs0 to vss
+.ends ginslice_loop
