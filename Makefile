@@ -4,7 +4,7 @@
 CONFIG  := signoff/ginslice.toml
 PYTHON  ?= python3
 
-.PHONY: eye check test signoff stimulus leakage capture plots
+.PHONY: eye check test signoff stimulus rppdnoise leakage dark capture plots
 
 # PRBS7 eye at the typical corner and its decision margin
 eye:
@@ -24,9 +24,16 @@ stimulus:
 	$(PYTHON) benches/gen_prbs7.py
 
 # runs kept outside the sign-off run
+rppdnoise:
+	$(PYTHON) benches/outside.py rppdnoise tt
+	$(PYTHON) benches/outside.py rppdnoise fast_hot
+
 leakage:
 	$(PYTHON) benches/outside.py leakage fast_hot
 	$(PYTHON) benches/outside.py leakage tt
+
+dark:
+	$(PYTHON) benches/outside.py dark
 
 capture:
 	$(PYTHON) benches/outside.py capture tt 30

@@ -43,8 +43,12 @@ let sinks[5] = @n.xcore.xs6.xmsink.nsg13_lv_nmos[ids]
 let sinks[6] = @n.xcore.xs7.xmsink.nsg13_lv_nmos[ids]
 let sinks[7] = @n.xcore.xs8.xmsink.nsg13_lv_nmos[ids]
 let sink_min_ua = 1e6 * vecmin(sinks)
+let out_closed = v(out)
+let vsink_closed = v(vsink)
 let vs0_closed = v(vs0)
-print offset_closed_mv sink_min_ua vs0_closed
+let ota_n_margin = v(vsink) - v(xloop.nd)
+let ota_p_margin = v(vdd) - v(vsink)
+print offset_closed_mv sink_min_ua out_closed vsink_closed vs0_closed ota_n_margin ota_p_margin
 
 * sinks on vs0, open-loop offset
 alterparam mode = 1

@@ -3,13 +3,18 @@
 # outside.py  Runs the decks kept outside the sign-off run
 # ==============================================================================
 """Usage: outside.py leakage CORNER
+          outside.py rppdnoise CORNER
+          outside.py dark
           outside.py capture CORNER DRAWS
 
 leakage prints the off current of single devices per um of width.
+rppdnoise compares the .noise density of one rppd resistor with 4kTR.
+dark prints the dark operating point of the closed loop at every corner.
 capture runs the dark path with mismatch, one draw per seed, and prints the
 open-loop offset, its spread, the reach of the sinks, the capture margin in
 sigma and the smallest slice sink current.
 """
+import math
 import os
 import re
 import statistics
@@ -30,6 +35,7 @@ CORNERS = {
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 CELLS = ("tia", "adder", "refunit", "loop", "bias")
 WORKERS = 2
+BOLTZMANN = 1.380649e-23
 
 
 def header(corner, seed=None):
@@ -78,6 +84,28 @@ def leakage(corner):
         print(f"{corner} {name} {value:.4g} nA/um")
 
 
+def rppd_noise(corner):
+    values = run("rppd_noise.sp", corner, ROOT / "build/outside/rppd_noise" / corner)
+    if "density_nv" not in values or "resistance_kohm" not in values:
+        raise RuntimeError("rppd_noise: density or resistance not printed")
+    kelvin = CORNERS[corner][3] + 273.15
+    expected = math.sqrt(4 * BOLTZMANN * kelvin * values["resistance_kohm"] * 1e3) * 1e9
+    print(f"{corner}: rppd {values['resistance_kohm']:.3f} kohm, .noise {values['density_nv']:.3f} "
+          f"nV/rtHz, 4kTR gives {expected:.3f} nV/rtHz")
+
+
+def dark():
+    names = ("out_closed", "vsink_closed", "vs0_closed", "ota_n_margin", "ota_p_margin",
+             "sink_min_ua", "offset_closed_mv")
+    print("corner     " + " ".join(f"{name:>16}" for name in names))
+    for corner in CORNERS:
+        values = run("capture.sp", corner, ROOT / "build/outside/dark" / corner)
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise RuntimeError(f"dark at {corner}: {', '.join(missing)} not printed")
+        print(f"{corner:10s} " + " ".join(f"{values[name]:16.4f}" for name in names))
+
+
 def capture(corner, draws):
     folder = ROOT / "build/outside/capture" / corner
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -109,6 +137,10 @@ def capture(corner, draws):
 def main(arguments):
     if len(arguments) == 2 and arguments[0] == "leakage" and arguments[1] in CORNERS:
         leakage(arguments[1])
+    elif len(arguments) == 2 and arguments[0] == "rppdnoise" and arguments[1] in CORNERS:
+        rppd_noise(arguments[1])
+    elif arguments == ["dark"]:
+        dark()
     elif len(arguments) == 3 and arguments[0] == "capture" and arguments[1] in CORNERS:
         capture(arguments[1], int(arguments[2]))
     else:
