@@ -80,6 +80,22 @@ def test_response_without_high_pass_has_no_low_cut_off():
         transimpedance_figures(FREQUENCY, transimpedance(low=0))
 
 
+def test_shelf_without_loop_high_pass_fails():
+    # a dead loop leaves only a 6 dB shelf, which still has a -3 dB point
+    shelf = 1 - 0.5 / (1 + 1j * FREQUENCY / 50e3)
+    magnitude = transimpedance(low=0) * np.abs(shelf)
+    with pytest.raises(MeasureError, match="no loop high-pass"):
+        transimpedance_figures(FREQUENCY, magnitude)
+
+
+def test_high_pass_depth_is_read_at_the_lowest_frequency():
+    # 0.5 MHz corner: 34 dB down at 10 kHz passes, 14 dB down at 100 kHz fails
+    assert transimpedance_figures(FREQUENCY, transimpedance())["flow_mhz"] > 0
+    frequency = FREQUENCY[FREQUENCY >= 1e5]
+    with pytest.raises(MeasureError, match="no loop high-pass"):
+        transimpedance_figures(frequency, transimpedance(frequency))
+
+
 def test_sweep_starting_above_midband_fails():
     frequency = FREQUENCY[FREQUENCY > 30e6]
     with pytest.raises(MeasureError, match="misses"):

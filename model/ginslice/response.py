@@ -6,6 +6,7 @@ import numpy as np
 from ginslice import MeasureError
 
 MIDBAND = 20e6
+HIGH_PASS_DEPTH = 20.0
 NOISE_START = 1e6
 NOISE_STOP = 1e9
 
@@ -50,6 +51,12 @@ def transimpedance_figures(frequency, magnitude):
                           np.concatenate(([midband], level[lower][::-1])), threshold)
     if downward is None:
         raise MeasureError("no low cut-off in the sweep")
+    # The adder share alone gives a 6 dB shelf near 50 kHz, so a dead loop
+    # still shows a -3 dB point. A working loop drives the lowest
+    # frequencies far below midband.
+    if level[0] > midband - HIGH_PASS_DEPTH:
+        raise MeasureError(f"no loop high-pass: {midband - level[0]:.3g} dB below midband at "
+                           f"{frequency[0]:.4g} Hz, at least {HIGH_PASS_DEPTH:g} dB needed")
     upper = frequency > MIDBAND
     upward = first_fall(np.concatenate(([log_midband], log_frequency[upper])),
                         np.concatenate(([midband], level[upper])), threshold)

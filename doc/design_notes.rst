@@ -1,0 +1,196 @@
+=================================
+ginslice-frontend design notes
+=================================
+
+1 Runs outside the sign-off
+===========================
+
+1.1 Off current of single devices
+---------------------------------
+
+Power-down was sized after a one-device leakage run (``make leakage``,
+schematic, single 1 um wide devices with VGS = 0 and VDS = vdd). The table
+gives the channel current in nA per um of width.
+
+.. list-table:: Off current, nA/um
+   :header-rows: 1
+
+   * - Device
+     - fast_hot (1.32 V, 125 C)
+     - tt (1.2 V, 27 C)
+   * - NMOS L = 0.13 um
+     - 7.10
+     - 0.025
+   * - NMOS L = 0.3 um
+     - 37.0
+     - 0.153
+   * - NMOS L = 1 um
+     - 40.1
+     - 0.275
+   * - PMOS L = 0.13 um
+     - 14.9
+     - 0.045
+   * - PMOS L = 0.26 um
+     - 2.70
+     - 0.008
+   * - PMOS L = 1 um
+     - 0.80
+     - 0.002
+
+The longer NMOS devices leak more than the minimum length, because the reverse
+short-channel effect lowers their threshold. Off paths with long NMOS devices
+(the bias K device, the adder units) therefore get a short-channel switch in
+series, and wide PMOS headers stay at minimum length only where their drop
+matters.
+
+1.2 Power-down current at fast_hot
+----------------------------------
+
+pdcur at fast_hot in ``signoff run signoff/ginslice.toml`` (schematic) gives
+12.7 uA against the 20 uA limit. It is 0.04 uA at tt. The bias block alone
+draws 0.12 uA at fast_hot with pd high (plain ngspice transient of the bias
+bench). The share of each other block was not measured.
+
+1.3 Dark mismatch run of the capture range
+------------------------------------------
+
+``make capture`` runs 30 fixed-seed mismatch draws (seeds 1 to 30, the kit's
+MOS mismatch sections) of the dark path. Each draw takes three operating
+points: loop closed, slice sinks on vs0 (open loop), and sinks off. The reach
+is the rise of out from the open-loop point to the sinks-off point, the most
+that the loop can raise out.
+
+.. list-table:: Capture range over 30 draws (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Open-loop offset sigma
+     - Smallest reach
+     - Capture margin
+     - Worst closed-loop offset
+     - Smallest sink current
+   * - tt
+     - 16.4 mV
+     - 102.5 mV
+     - 6.3 sigma
+     - 4.06 mV
+     - 6.05 uA
+   * - slow_cold
+     - 17.0 mV
+     - 70.7 mV
+     - 4.2 sigma
+     - 4.11 mV
+     - 2.43 uA
+
+The 5 sigma target holds at tt and is missed at slow_cold. No draw railed the
+loop. A larger I0 at slow_cold, or more gate area in the adder and ref units,
+is left to the corner work.
+
+1.4 Thermal noise of rppd in .noise
+-----------------------------------
+
+``make rppdnoise`` drives one 10 kohm rppd resistor and compares its .noise
+density with 4kTR at the simulated resistance. It gives 12.771 nV/rtHz at tt
+and 14.095 nV/rtHz at fast_hot, equal to 4kTR to four digits, so the noise
+bench counts the resistor noise.
+
+2 Design failures
+=================
+
+2.1 Slice gain collapsed with low-value shunts
+----------------------------------------------
+
+The first drain-gate shunts of stages 2 and 3 loaded each stage so much that
+A0 fell to 4.6. Fix: 10 kohm shunts on 2.5 and 1.8 kohm loads hold each stage
+near 3.
+
+2.2 The adder share carried the signal
+--------------------------------------
+
+The replica units that set the PMOS share see the slice outputs, so the share
+followed the data and removed half of the transimpedance below a few MHz.
+Fix: a 200 kohm and 8 pF filter on the share gate (pole near 100 kHz), with a
+bypass switch after power-down release so the share settles quickly. The
+share was cut from three quarters to one half of the unit current, which
+halves the out-ref offset that a replica mismatch gives.
+
+2.3 Systematic out-ref offset from a wide replica
+-------------------------------------------------
+
+A single 2 um replica in the ref unit ran at a different current density from
+the adder's 0.5 um replicas (narrow-width effect) and gave 30 mV of
+systematic offset between out and ref. Fix: four 0.5 um replicas, equal to the
+adder's.
+
+2.4 OTA offset from subthreshold DIBL
+-------------------------------------
+
+The first symmetrical OTA held out 8.5 mV above ref. The NMOS output mirror
+saw 0.58 V on its output and 0.19 V on its diode, and in weak inversion DIBL
+made the output carry 27% more current, even at L = 4 um. Composite
+(self-cascode) mirrors left the bottom devices in triode and 5 to 9 mV of
+offset. A resistor-biased PMOS cascode starved the PMOS side at the 8 uA of
+acquire (xa fell to 0.08 V and the acquire loop gain to -39 dB). Fix: a plain
+cascode on the NMOS mirror, so its diode node sits near vsink and the PMOS
+mirrors see equal drain voltages. The mean of out - ref over the second PRBS
+period (offset_mv of prbs in ``signoff run signoff/ginslice.toml``) is now
+-0.03 to 1.91 mV over the corners, the largest at fast_hot.
+
+2.5 Closed-loop peaking near the low cut-off
+--------------------------------------------
+
+With the out low-pass at 6 MHz and slow mirror poles, the loop phase reached
+-125 degrees at 2 MHz, five times the crossover, and the transimpedance rose
+1.5 dB above midband at fast_cold. Fix: the low-pass moved to 15 MHz (20 kohm
+and 0.2 pF) and the mirrors were made smaller.
+
+2.6 The preset could not charge the integrator
+----------------------------------------------
+
+With vsink preset onto vs0, the 6 uA standing current had to charge the 5 pF
+integrator, so vsink was still at 0.06 V when the preset ended and wake-up
+missed 2 us. Fix: the preset drives vsink from an eight-times copy of the vs0
+diode (vpre), which is switched off after the preset.
+
+2.7 Preset switch leakage at fast_hot
+-------------------------------------
+
+The 2 um and 4 um preset switches leaked about 70 nA out of vsink at
+fast_hot, against 0.5 uA of OTA current, and added several mV of offset.
+Fix: minimum-width switches. The preset is slower, and acquire takes up the
+rest.
+
+2.8 Wake-up at the slow corners
+-------------------------------
+
+Wake-up took 2.5 us at slow_hot and 2.6 us at slow_cold. Acquire settled out
+on ref, but the adder share filter was still drifting when its 0.2 us bypass
+ended, and in track mode the loop lagged the drift by 5 to 6 mV. Fix: the
+bypass lasts about 0.6 us, still ahead of the end of acquire. Wake-up is now
+0.52 to 1.38 us.
+
+2.9 Standing current at slow_cold
+---------------------------------
+
+The bias gives 6.05 uA at slow_cold, so the first ratio of 0.6 gave
+I0 = 3.6 uA, below the 4.5 uA that the capture range needs. Fix: I0 is
+0.75 of the reference, 7.5 uA at tt.
+
+2.10 Bias reference
+-------------------
+
+These failures were met while the bias was designed.
+
+- start_ns failed at tt because a pd edge coupled into the kick node. Fix: a
+  buffered pd that trips above mid-rail drives every switch.
+- The K device leaked 1.6 uA at fast_hot in power-down. Fix: a drain switch
+  in series, which brings the block to 0.12 uA.
+- The reference ran 7.2 to 19.5 uA over the corners, close to the 20 uA
+  bound. Fix: the set resistor went from 6.0 to 6.6 kohm (6.05 to 17.1 uA).
+- The first bias-good comparator always read good, because both of its sides
+  carried the same branch current. Fix: it compares a degenerated copy of the
+  K branch with a diode copy, both driven from gn.
+- The good node reached only 0.45 V at slow_cold with narrow fingers. Fix:
+  every comparator finger is 5 um wide.
+- bgood rose 7 ns after release at fast_hot with no current yet. Fix: the
+  slow PMOS mirror moved to the diode side, so a lag can only delay bgood.

@@ -1,0 +1,77 @@
+# ginslice-frontend
+
+ginslice-frontend is the optical receiver front end of an automotive
+plastic-optical-fibre transceiver: a hard IHP SG13G2 macro specified for 400 MHz and
+66 dBohm on a 14 pF, 0.42 A/W photodiode. The diode is split into eight
+1.75 pF pieces, each read by its own shunt-feedback TIA, and a split
+common-source adder sums the eight slices. A replica slice gives the dark
+level as the decision threshold `ref`, an offset-cancellation loop centres
+`out` on it, and a beta-multiplier reference with start-up biases the macro.
+Circuits are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim.
+
+```
+piece k 1.75 pF -> in_k -+- slice k (3 CS stages, rppd R_F) -- s_k -> adder unit k -+-> out
+(k = 1 .. 8)             +- sink k <- vsink                                         |
+1.75 pF cap_cmim -> in_r -- replica slice -- s_r -> ref unit (8 x load, RC) ------------> ref
+                            sink r <- vs0
+out, ref -> loop (low-pass, symmetrical OTA, integrator, preset, acquire) -> vsink, vs0
+bias (beta multiplier, start-up, bias-good) -> loop;   pd -> every block
+```
+
+## Results
+
+The table gives the typical figure and the worst corner of each row of the
+specification. Every figure comes from the schematic in
+`signoff run signoff/ginslice.toml` (five corners of 1.08 to 1.32 V and
+-40 to 125 C). No figure comes from an extracted layout or from the model
+yet. doc/datasheet.rst has all five corners.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| Transimpedance | at least 66 dBohm | 68.7 dBohm | 66.1 dBohm, fast_hot |
+| Low cut-off | at most 1 MHz | 0.49 MHz | 0.83 MHz, fast_cold |
+| -3 dB bandwidth | at least 400 MHz | 643 MHz | 290 MHz, slow_hot (missed) |
+| Peaking | at most 1.5 dB | 0.76 dB | 1.07 dB, fast_cold |
+| Input noise, 1 MHz to 1 GHz (.noise estimate) | at most 1.0 uA | 0.59 uA | 0.66 uA, fast_hot |
+| Wake-up, dark | at most 2 us | 1.07 us | 1.38 us, slow_hot |
+| Wake-up, 10 mismatch draws at tt | at most 2 us | | 1.17 us |
+| Power-down current | at most 20 uA | 0.04 uA | 12.7 uA, fast_hot |
+| Active current at tt | at most 24 mA | 17.4 mA | |
+| PRBS7 decision margin | at least 20 mV | 84.8 mV | 30.6 mV, slow_hot |
+| Slice phase margin | at least 50 deg | 71.3 deg | 61.4 deg, fast_cold |
+| Offset loop phase margin | at least 45 deg | 77.5 deg | 70.8 deg, fast_cold |
+| Reference start-up | at most 500 ns | 61 ns | 103 ns, slow_hot |
+| Sensitivity (model) | -14 dBm or better | not built | |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine. It
+runs every bench at every corner and holds each figure to the locked limits
+in signoff/ginslice.limits.toml. Only a last line of SIGNOFF PASS is signed
+off. At present the run ends SIGNOFF OPEN: every item that fails is listed
+with its reason in signoff/pending, which CI prints.
+
+## Commands
+
+Two commands do everything on a fresh machine with the tool image:
+
+| Command | Action |
+|---|---|
+| `make eye` | the PRBS7 eye at the typical corner and its decision margin |
+| `make check` | the pytest tests, then `signoff run signoff/ginslice.toml` |
+
+`.ci/run` installs numpy, scipy and pytest with pip and runs `make check`.
+The make targets `leakage`, `rppdnoise`, `dark` and `capture` run the decks
+kept outside the sign-off (doc/design_notes.rst), and `plots` redraws the
+datasheet plots from the last sign-off run (it imports matplotlib).
+
+## Files
+
+| Folder | Content |
+|---|---|
+| cells/ | one subcircuit a file |
+| benches/ | ngspice decks, the photodiode model, the PRBS7 stimulus and its generator |
+| model/ | measurement code of the benches |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | pytest tests, planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, plots |
