@@ -1,4 +1,6 @@
+* ==============================================================================
 * ac.sp  Transimpedance of the whole macro at 0, 42 and 100 uA
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include ../cells/ginslice_frontend.sp
 .include photodiode.inc

@@ -1,4 +1,6 @@
+* ==============================================================================
 * capture.sp  Dark operating point of the whole path, loop closed or opened
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include photodiode.inc
 

@@ -1,4 +1,6 @@
+* ==============================================================================
 * leakage.sp  Off current of single sg13_lv devices per um of width
+* ==============================================================================
 
 * supplies
 Vdd     vdd   0     {vdd}

@@ -1,4 +1,6 @@
+* ==============================================================================
 * loopstb.sp  Offset-loop gain of the whole macro, broken at vsink
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include photodiode.inc
 

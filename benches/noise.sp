@@ -1,4 +1,6 @@
+* ==============================================================================
 * noise.sp  Output noise of the whole macro between out and ref
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include ../cells/ginslice_frontend.sp
 .include photodiode.inc

@@ -1,4 +1,6 @@
+* ==============================================================================
 * pdcur.sp  Supply current of the whole macro in power-down
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include ../cells/ginslice_frontend.sp
 .include photodiode.inc

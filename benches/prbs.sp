@@ -1,4 +1,6 @@
+* ==============================================================================
 * prbs.sp  PRBS7 at 1.25 Gb/s through the whole macro
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include ../cells/ginslice_frontend.sp
 .include photodiode.inc

@@ -1,4 +1,6 @@
+* ==============================================================================
 * rppd_noise.sp  Thermal noise of one rppd resistor in .noise
+* ==============================================================================
 
 * 10 kohm rppd driven by a current source, noise at its top node
 Iin     0     top   dc 1u ac 1

@@ -1,4 +1,3 @@
-ginslice_bias start-up after a supply ramp and after power-down
 * ==============================================================================
 * startup.sp  Bias start-up, supply ramp and pd pulse
 * ==============================================================================
@@ -14,7 +13,7 @@ Vpd     pd    0     pwl(0 0 14u 0 14.001u {vdd} 15u {vdd} 15.001u 0)
 * ------------------------------------------------------------------------------
 Xbias   ib    bgood pd    vdd   0     ginslice_bias
 Vib     ib    ibd   0
-XMload  ibd   ibd   0     0     sg13_lv_nmos w=2u l=2u
+XMload  ibd   ibd   0     0     sg13_lv_nmos w=20u l=2u ng=4
 Cbgood  bgood 0     5f
 
 * ------------------------------------------------------------------------------

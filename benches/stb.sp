@@ -1,4 +1,6 @@
+* ==============================================================================
 * stb.sp  Loop gain of one slice with its piece and its load
+* ==============================================================================
 .include photodiode.inc
 
 * supplies

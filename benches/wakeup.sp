@@ -1,4 +1,6 @@
+* ==============================================================================
 * wakeup.sp  Dark wake-up of the whole macro after power-down
+* ==============================================================================
 .include ../cells/ginslice_core.sp
 .include ../cells/ginslice_frontend.sp
 .include photodiode.inc

@@ -176,7 +176,16 @@ The bias gives 6.05 uA at slow_cold, so the first ratio of 0.6 gave
 I0 = 3.6 uA, below the 4.5 uA that the capture range needs. Fix: I0 is
 0.75 of the reference, 7.5 uA at tt.
 
-2.10 Bias reference
+2.10 A dead loop passed the low cut-off
+---------------------------------------
+
+With the OTA inputs swapped the loop rails, yet ac reported a low cut-off of
+0.04 to 0.07 MHz and passed: below 100 kHz the adder share follows the data
+and leaves a 6 dB shelf with its own -3 dB point. Fix: the ac measure also
+requires the response at 10 kHz to lie at least 20 dB below midband, which a
+working loop gives with a wide margin.
+
+2.11 Bias reference
 -------------------
 
 These failures were met while the bias was designed.

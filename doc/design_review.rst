@@ -91,16 +91,22 @@ model work.
        passes.
      - serious
      - A missing low cut-off, crossover or -3 dB point is a failed measure.
-     - Unit tests of each missing point. The planted fault with the OTA
-       inputs swapped fails low_cutoff and loop_phase_margin.
+     - Unit tests of each missing point. With the OTA inputs swapped the
+       adder share still gave a -3 dB point near 50 kHz, so ac now also
+       requires the loop high-pass (20 dB down at 10 kHz). Under that fault
+       low_cutoff and loop_phase_margin give no value, which the sign-off
+       faults check does not count as a catch (listed in signoff/pending).
    * - R10
      - A start-up device that never releases, or a core that collapses after
        the kick, passes a first-crossing start-up time.
      - moderate
      - start_ns waits until the current stays within 5%; the final current
        and the start-up device current are checked.
-     - startup at five corners: 61 to 103 ns. The planted fault
-       startup_stuck_on fails the startup row.
+     - startup at five corners: 61 to 103 ns. Under the planted fault
+       startup_stuck_on the startup row gives no value (final current
+       66.7 uA), which the sign-off faults check does not count as a catch
+       (listed in signoff/pending); the unit tests of the start-up measure
+       cover it.
    * - R11
      - Noise integrates with the cube of bandwidth, so the fast corners are
        the noise corners.
