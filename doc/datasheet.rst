@@ -180,17 +180,17 @@ benches run at 42 uA (-10 dBm) except wakeup and pdcur, which are dark.
    * - Reference start-up (ns)
      - <= 500
      - 61
-     - 103
-     - 91
-     - 84
+     - 102
+     - 90
+     - 83
      - 61
    * - Reference current (uA)
      - 5 to 20
-     - 10.1
-     - 11.3
-     - 6.05
-     - 17.1
-     - 9.71
+     - 10.2
+     - 11.4
+     - 6.09
+     - 17.2
+     - 9.76
 
 The input noise is an estimate from .noise. Over ten fixed-seed mismatch
 draws at tt, wake-up stays within 0.20 to 1.17 us (same run). The

@@ -172,8 +172,8 @@ bypass lasts about 0.6 us, still ahead of the end of acquire. Wake-up is now
 2.9 Standing current at slow_cold
 ---------------------------------
 
-The bias gives 6.05 uA at slow_cold, so the first ratio of 0.6 gave
-I0 = 3.6 uA, below the 4.5 uA that the capture range needs. Fix: I0 is
+The bias gives 6.09 uA at slow_cold, so the first ratio of 0.6 gave
+I0 = 3.7 uA, below the 4.5 uA that the capture range needs. Fix: I0 is
 0.75 of the reference, 7.5 uA at tt.
 
 2.10 A dead loop passed the low cut-off
@@ -195,7 +195,8 @@ These failures were met while the bias was designed.
 - The K device leaked 1.6 uA at fast_hot in power-down. Fix: a drain switch
   in series, which brings the block to 0.12 uA.
 - The reference ran 7.2 to 19.5 uA over the corners, close to the 20 uA
-  bound. Fix: the set resistor went from 6.0 to 6.6 kohm (6.05 to 17.1 uA).
+  bound. Fix: the set resistor went from 6.0 to 6.6 kohm (6.09 to 17.2 uA in
+  the startup bench with the loop's input diode as load).
 - The first bias-good comparator always read good, because both of its sides
   carried the same branch current. Fix: it compares a degenerated copy of the
   K branch with a diode copy, both driven from gn.

@@ -102,9 +102,9 @@ model work.
      - moderate
      - start_ns waits until the current stays within 5%; the final current
        and the start-up device current are checked.
-     - startup at five corners: 61 to 103 ns. Under the planted fault
+     - startup at five corners: 61 to 102 ns. Under the planted fault
        startup_stuck_on the startup row gives no value (final current
-       66.7 uA), which the sign-off faults check does not count as a catch
+       70.8 uA), which the sign-off faults check does not count as a catch
        (listed in signoff/pending); the unit tests of the start-up measure
        cover it.
    * - R11

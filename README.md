@@ -40,7 +40,7 @@ yet. doc/datasheet.rst has all five corners.
 | PRBS7 decision margin | at least 20 mV | 84.8 mV | 30.6 mV, slow_hot |
 | Slice phase margin | at least 50 deg | 71.3 deg | 61.4 deg, fast_cold |
 | Offset loop phase margin | at least 45 deg | 77.5 deg | 70.8 deg, fast_cold |
-| Reference start-up | at most 500 ns | 61 ns | 103 ns, slow_hot |
+| Reference start-up | at most 500 ns | 61 ns | 102 ns, slow_hot |
 | Sensitivity (model) | -14 dBm or better | not built | |
 
 ## Sign-off
