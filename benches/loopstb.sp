@@ -46,67 +46,44 @@ Vmode   xloop.acquire_rc 0 {mode*vdd}
 set wr_singlescale
 set wr_vecnames
 
-* track
+* track with acquire_rc at vdd, then acquire with it at 0
+foreach mode 1 0
+  alterparam mode = $mode
+  set name = acquire
+  if $mode = 1
+    set name = track
+  end
+  alterparam run1 = 1
+  alterparam run2 = 0
+  reset
 
-* voltage drive, then current drive
-ac dec 20 1k 1g
-let va1_re = real(v(vsink))
-let va1_im = imag(v(vsink))
-let vb1_re = real(v(vcore))
-let vb1_im = imag(v(vcore))
-let ip1_re = real(i(vprobe))
-let ip1_im = imag(i(vprobe))
-set driven = $curplot
-alterparam run1 = 0
-alterparam run2 = 1
-reset
-ac dec 20 1k 1g
-let va2_re = real(v(vsink))
-let va2_im = imag(v(vsink))
-let vb2_re = real(v(vcore))
-let vb2_im = imag(v(vcore))
-let ip2_re = real(i(vprobe))
-let ip2_im = imag(i(vprobe))
-let va1_re = {$driven}.va1_re
-let va1_im = {$driven}.va1_im
-let vb1_re = {$driven}.vb1_re
-let vb1_im = {$driven}.vb1_im
-let ip1_re = {$driven}.ip1_re
-let ip1_im = {$driven}.ip1_im
-wrdata loopstb_track.dat va1_re va1_im vb1_re vb1_im ip1_re ip1_im va2_re va2_im vb2_re vb2_im ip2_re ip2_im
-destroy all
-
-* acquire
-alterparam mode = 0
-alterparam run1 = 1
-alterparam run2 = 0
-reset
-
-* voltage drive, then current drive
-ac dec 20 1k 1g
-let va1_re = real(v(vsink))
-let va1_im = imag(v(vsink))
-let vb1_re = real(v(vcore))
-let vb1_im = imag(v(vcore))
-let ip1_re = real(i(vprobe))
-let ip1_im = imag(i(vprobe))
-set driven = $curplot
-alterparam run1 = 0
-alterparam run2 = 1
-reset
-ac dec 20 1k 1g
-let va2_re = real(v(vsink))
-let va2_im = imag(v(vsink))
-let vb2_re = real(v(vcore))
-let vb2_im = imag(v(vcore))
-let ip2_re = real(i(vprobe))
-let ip2_im = imag(i(vprobe))
-let va1_re = {$driven}.va1_re
-let va1_im = {$driven}.va1_im
-let vb1_re = {$driven}.vb1_re
-let vb1_im = {$driven}.vb1_im
-let ip1_re = {$driven}.ip1_re
-let ip1_im = {$driven}.ip1_im
-wrdata loopstb_acquire.dat va1_re va1_im vb1_re vb1_im ip1_re ip1_im va2_re va2_im vb2_re vb2_im ip2_re ip2_im
+  * voltage drive, then current drive
+  ac dec 20 1k 1g
+  let va1_re = real(v(vsink))
+  let va1_im = imag(v(vsink))
+  let vb1_re = real(v(vcore))
+  let vb1_im = imag(v(vcore))
+  let ip1_re = real(i(vprobe))
+  let ip1_im = imag(i(vprobe))
+  set driven = $curplot
+  alterparam run1 = 0
+  alterparam run2 = 1
+  reset
+  ac dec 20 1k 1g
+  let va2_re = real(v(vsink))
+  let va2_im = imag(v(vsink))
+  let vb2_re = real(v(vcore))
+  let vb2_im = imag(v(vcore))
+  let ip2_re = real(i(vprobe))
+  let ip2_im = imag(i(vprobe))
+  let va1_re = {$driven}.va1_re
+  let va1_im = {$driven}.va1_im
+  let vb1_re = {$driven}.vb1_re
+  let vb1_im = {$driven}.vb1_im
+  let ip1_re = {$driven}.ip1_re
+  let ip1_im = {$driven}.ip1_im
+  wrdata loopstb_{$name}.dat va1_re va1_im vb1_re vb1_im ip1_re ip1_im va2_re va2_im vb2_re vb2_im ip2_re ip2_im
+  destroy all
+end
 .endc
 .end

@@ -20,18 +20,15 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-CORNERS = {
-    "tt":        ("tt", "typ", 1.2, 27),
-    "slow_hot":  ("ss", "wcs", 1.08, 125),
-    "slow_cold": ("ss", "wcs", 1.08, -40),
-    "fast_hot":  ("ff", "bcs", 1.32, 125),
-    "fast_cold": ("ff", "bcs", 1.32, -40),
-}
+# corner name: MOS process, passive corner, vdd, temperature, as the sign-off runs them
+CORNERS = {corner["name"]: (corner["process"], corner.get("res", "typ"), corner["vdd"], corner["temp"])
+           for corner in tomllib.loads((ROOT / "signoff/ginslice.limits.toml").read_text())["corner"]}
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 CELLS = ("tia", "adder", "refunit", "loop", "bias")
 WORKERS = 2
@@ -111,13 +108,13 @@ def capture(corner, draws):
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda seed: run("capture.sp", corner, folder / f"seed_{seed}", seed),
                                 range(1, draws + 1)))
+    printed = ("offset_closed_mv", "sink_min_ua", "offset_open_mv", "out_open_mv", "out_off_mv")
     names = ("offset_closed_mv", "sink_min_ua", "offset_open_mv", "reach_mv")
     for seed, values in enumerate(results, start=1):
-        if "out_off_mv" in values and "out_open_mv" in values:
-            values["reach_mv"] = values["out_off_mv"] - values["out_open_mv"]
-        missing = [name for name in names if name not in values]
+        missing = [name for name in printed if name not in values]
         if missing:
             raise RuntimeError(f"capture seed {seed}: {', '.join(missing)} not printed")
+        values["reach_mv"] = values["out_off_mv"] - values["out_open_mv"]
         print(f"seed {seed:2d}  " + "  ".join(f"{name} {values[name]:8.3f}" for name in names))
 
     offsets = [values["offset_open_mv"] for values in results]
