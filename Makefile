@@ -2,7 +2,9 @@
 # Makefile  Sign-off, tests and outside runs of ginslice-frontend
 # ==============================================================================
 CONFIG  := signoff/ginslice.toml
+OUTSIDE := benches/outside.toml
 PYTHON  ?= python3
+CORNERS := tt slow_hot slow_cold fast_hot fast_cold
 
 .PHONY: eye check test signoff stimulus rppdnoise leakage dark capture plots
 
@@ -25,19 +27,21 @@ stimulus:
 
 # runs kept outside the sign-off run
 rppdnoise:
-	$(PYTHON) benches/outside.py rppdnoise tt
-	$(PYTHON) benches/outside.py rppdnoise fast_hot
+	signoff sim $(OUTSIDE) rppdnoise --corner tt
+	signoff sim $(OUTSIDE) rppdnoise --corner fast_hot
 
 leakage:
-	$(PYTHON) benches/outside.py leakage fast_hot
-	$(PYTHON) benches/outside.py leakage tt
+	signoff sim $(OUTSIDE) leakage --corner fast_hot
+	signoff sim $(OUTSIDE) leakage --corner tt
 
 dark:
-	$(PYTHON) benches/outside.py dark
+	for corner in $(CORNERS); do signoff sim $(OUTSIDE) capture --corner $$corner || exit 1; done
 
 capture:
-	$(PYTHON) benches/outside.py capture tt 30
-	$(PYTHON) benches/outside.py capture slow_cold 30
+	for corner in $(CORNERS); do \
+	    signoff sim $(OUTSIDE) capture --corner $$corner --samples 30 && \
+	    $(PYTHON) benches/tabulate.py $$corner || exit 1; \
+	done
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -59,12 +59,18 @@ op
 let offset_open_mv = 1e3 * (v(out) - v(ref))
 let out_open_mv = 1e3 * v(out)
 print offset_open_mv out_open_mv
+set out_open = "$&out_open_mv"
+set offset_open = "$&offset_open_mv"
 
 * sinks off, highest reach of out
+* The sinks can only fall to zero, so an open-loop offset that leaves out
+* below ref uses up part of the reach.
 alterparam mode = 2
 reset
 op
 let out_off_mv = 1e3 * v(out)
-print out_off_mv
+let reach_mv = out_off_mv - $out_open
+let reach_left_mv = reach_mv + $offset_open
+print out_off_mv reach_mv reach_left_mv
 .endc
 .end

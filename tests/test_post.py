@@ -12,7 +12,7 @@ import post
 from test_prbs import eye
 from test_response import (probe_columns, second_order_bandwidth, transimpedance, two_pole,
                            two_pole_margin)
-from test_settle import settling, start_trace, wake_trace
+from test_settle import pulse_trace, settling, start_trace, wake_trace
 
 POST = Path(__file__).resolve().parents[1] / "model" / "post.py"
 FREQUENCY = np.logspace(4, 10, 601)
@@ -65,11 +65,13 @@ def test_ac_prints_the_worst_of_three_photocurrents(tmp_path, run, order):
     code, out, _ = run("ac")
     assert code == 0
     figures = printed(out)
-    assert list(figures) == ["zt_dbohm", "flow_mhz", "bw_mhz", "peaking_db"]
+    assert list(figures) == ["zt_dbohm", "flow_mhz", "bw_mhz", "peaking_db", "hp_depth_db"]
     assert figures["zt_dbohm"] == pytest.approx(20 * np.log10(2400), abs=0.02)
     assert figures["flow_mhz"] == pytest.approx(0.8, rel=0.01)
     assert figures["bw_mhz"] == pytest.approx(second_order_bandwidth(420, 1.0), rel=3e-3)
     assert figures["peaking_db"] == pytest.approx(1.25, abs=0.02)
+    # the shallowest high-pass is the one with the 0.3 MHz corner
+    assert figures["hp_depth_db"] == pytest.approx(10 * np.log10(1 + 30**2), abs=0.02)
 
 
 def test_noise_prints_input_referred_current(tmp_path, run):
@@ -103,6 +105,7 @@ def test_loopstb_prints_the_worse_mode_either_order(tmp_path, run, track_pole, a
     assert figures["pm_deg"] == pytest.approx(min(track, acquire), abs=0.1)
     assert figures["pm_track_deg"] == pytest.approx(track, abs=0.1)
     assert figures["pm_acquire_deg"] == pytest.approx(acquire, abs=0.1)
+    assert figures["lowend_gain_db"] == pytest.approx(20 * np.log10(100), abs=0.01)
 
 
 def test_prbs_prints_margin_and_supply_current(tmp_path, run):
@@ -122,7 +125,27 @@ def test_wakeup_prints_microseconds(tmp_path, run):
     write_table(tmp_path / "wakeup.dat", wake_trace())
     code, out, _ = run("wakeup")
     assert code == 0
-    assert printed(out)["wake_us"] == pytest.approx(0.3 * np.log(20), abs=1.5e-3)
+    assert printed(out) == {"wake_us": pytest.approx(0.3 * np.log(20), abs=1.5e-3),
+                            "wake_1_us": pytest.approx(0.3 * np.log(20), abs=1.5e-3)}
+
+
+@pytest.mark.parametrize("first_tau, second_tau", [(0.2e-6, 0.4e-6), (0.4e-6, 0.2e-6)])
+def test_wakeup_prints_the_worst_release(tmp_path, run, first_tau, second_tau):
+    write_table(tmp_path / "wakeup.dat", pulse_trace(first_tau, second_tau))
+    code, out, _ = run("wakeup")
+    figures = printed(out)
+    assert code == 0
+    assert figures["wake_us"] == pytest.approx(0.4 * np.log(20), abs=2e-3)
+    assert figures["wake_1_us"] == pytest.approx(first_tau * 1e6 * np.log(20), abs=2e-3)
+    assert figures["wake_2_us"] == pytest.approx(second_tau * 1e6 * np.log(20), abs=2e-3)
+
+
+def test_wakeup_without_settling_leaves_the_worst_out(tmp_path, run):
+    write_table(tmp_path / "wakeup.dat", pulse_trace(1e-6, 0.2e-6))
+    code, out, err = run("wakeup")
+    assert code == 0
+    assert printed(out) == {"wake_2_us": pytest.approx(0.2 * np.log(20), abs=2e-3)}
+    assert "wake_us not measured: wakeup after release 1: not settled" in err
 
 
 def test_pdcur_prints_microamperes(tmp_path, run):
@@ -139,6 +162,15 @@ def test_startup_prints_nanoseconds(tmp_path, run):
     assert code == 0
     assert printed(out)["start_ns"] == pytest.approx(settling(100e-9) * 1e9, abs=2.5)
     assert printed(out)["iref_ua"] == pytest.approx(10, rel=1e-6)
+    assert printed(out)["kick_pct"] == 0
+
+
+def test_stuck_start_up_prints_its_share(tmp_path, run):
+    write_table(tmp_path / "startup.dat", start_trace(scale=7.0, kick=2e-6))
+    code, out, _ = run("startup")
+    assert code == 0
+    assert printed(out)["iref_ua"] == pytest.approx(70, rel=1e-6)
+    assert printed(out)["kick_pct"] == pytest.approx(100 * 2 / 70, rel=1e-5)
 
 
 # ------------------------------------------------------------------------------
@@ -150,24 +182,46 @@ def test_missing_file_fails(run):
     assert "pdcur.dat: file missing" in err
 
 
-def test_one_bad_photocurrent_fails_ac(tmp_path, run):
+def test_one_response_without_roll_off_leaves_bandwidth_out(tmp_path, run):
     for current in post.AVERAGE_CURRENTS:
         write_frequency(tmp_path / f"ac_{current}.dat", FREQUENCY, {"zmag": transimpedance(FREQUENCY)})
     narrow = FREQUENCY[FREQUENCY < 200e6]
     write_frequency(tmp_path / "ac_42.dat", narrow, {"zmag": transimpedance(narrow)})
     code, out, err = run("ac")
+    assert code == 0
+    assert list(printed(out)) == ["zt_dbohm", "flow_mhz", "peaking_db", "hp_depth_db"]
+    assert "bw_mhz not measured: ac_42.dat: no -3 dB point" in err
+
+
+def test_ac_without_midband_fails(tmp_path, run):
+    for current in post.AVERAGE_CURRENTS:
+        write_frequency(tmp_path / f"ac_{current}.dat", FREQUENCY, {"zmag": transimpedance(FREQUENCY)})
+    high = FREQUENCY[FREQUENCY > 30e6]
+    write_frequency(tmp_path / "ac_100.dat", high, {"zmag": transimpedance(high)})
+    code, out, err = run("ac")
     assert code == 1 and out == ""
-    assert "ac_42.dat: no -3 dB point" in err
+    assert "ac_100.dat: sweep" in err
 
 
-def test_loop_without_crossover_fails(tmp_path, run):
+def test_loop_without_crossover_still_prints_its_low_end_gain(tmp_path, run):
     write_frequency(tmp_path / "loopstb_track.dat", LOOP_FREQUENCY,
                     probe_columns(two_pole(200, 1e6, 200e6), 3e3, 3e3))
     write_frequency(tmp_path / "loopstb_acquire.dat", LOOP_FREQUENCY,
                     probe_columns(two_pole(1.5, 1e6, 200e6), 3e3, 3e3))
-    code, _, err = run("loopstb")
-    assert code == 1
-    assert "loopstb_acquire.dat: loop gain never falls through unity" in err
+    code, out, err = run("loopstb")
+    figures = printed(out)
+    assert code == 0
+    assert list(figures) == ["pm_track_deg", "ugf_track_mhz", "lowend_gain_db"]
+    assert figures["lowend_gain_db"] == pytest.approx(20 * np.log10(0.75), abs=0.01)
+    assert "pm_deg not measured: loopstb_acquire.dat: loop gain never falls through unity" in err
+
+
+def test_stb_without_crossover_prints_nothing(tmp_path, run):
+    write_frequency(tmp_path / "stb.dat", LOOP_FREQUENCY,
+                    probe_columns(two_pole(1.5, 1e6, 200e6), 3e3, 3e3))
+    code, out, err = run("stb")
+    assert code == 1 and out == ""
+    assert "never falls through unity" in err
 
 
 def test_garbled_file_fails(tmp_path, run):

@@ -8,8 +8,9 @@ import pytest
 from scipy.optimize import brentq
 
 from ginslice import MeasureError
-from ginslice.response import (input_noise, integrated_noise, phase_margin, return_ratio,
-                               transimpedance_figures, worst_transimpedance)
+from ginslice.response import (input_noise, integrated_noise, low_end_gain, phase_margin,
+                               return_ratio, slice_figures, transimpedance_figures,
+                               worst_transimpedance)
 
 FREQUENCY = np.logspace(4, 10, 601)
 
@@ -71,28 +72,37 @@ def test_midband_is_read_at_20_mhz():
 
 def test_sweep_without_roll_off_has_no_bandwidth():
     frequency = FREQUENCY[FREQUENCY <= 300e6]
-    with pytest.raises(MeasureError, match="no -3 dB point"):
-        transimpedance_figures(frequency, transimpedance(frequency))
+    figures = transimpedance_figures(frequency, transimpedance(frequency))
+    assert isinstance(figures["bw_mhz"], MeasureError)
+    assert "no -3 dB point" in str(figures["bw_mhz"])
+    assert figures["flow_mhz"] == pytest.approx(0.5, rel=5e-3)
 
 
 def test_response_without_high_pass_has_no_low_cut_off():
-    with pytest.raises(MeasureError, match="no low cut-off"):
-        transimpedance_figures(FREQUENCY, transimpedance(low=0))
+    figures = transimpedance_figures(FREQUENCY, transimpedance(low=0))
+    assert isinstance(figures["flow_mhz"], MeasureError)
+    assert "no low cut-off" in str(figures["flow_mhz"])
+    assert figures["hp_depth_db"] == pytest.approx(0, abs=0.02)
 
 
-def test_shelf_without_loop_high_pass_fails():
+def test_shelf_of_a_dead_loop_is_shallow():
     # a dead loop leaves only a 6 dB shelf, which still has a -3 dB point
     shelf = 1 - 0.5 / (1 + 1j * FREQUENCY / 50e3)
     magnitude = transimpedance(low=0) * np.abs(shelf)
-    with pytest.raises(MeasureError, match="no loop high-pass"):
-        transimpedance_figures(FREQUENCY, magnitude)
+    figures = transimpedance_figures(FREQUENCY, magnitude)
+    assert figures["flow_mhz"] < 0.1
+    depth = -20 * np.log10(np.abs(1 - 0.5 / (1 + 1j * 10e3 / 50e3)))
+    assert figures["hp_depth_db"] == pytest.approx(depth, abs=0.02)
+    assert 5 < figures["hp_depth_db"] < 6.1
 
 
-def test_high_pass_depth_is_read_at_the_lowest_frequency():
-    # 0.5 MHz corner: 34 dB down at 10 kHz passes, 14 dB down at 100 kHz fails
-    assert transimpedance_figures(FREQUENCY, transimpedance())["flow_mhz"] > 0
+def test_high_pass_depth_is_read_at_10_khz():
+    # 0.5 MHz corner, 34 dB down at 10 kHz
+    depth = -20 * np.log10(0.02 / np.sqrt(1 + 0.02**2))
+    figures = transimpedance_figures(FREQUENCY, transimpedance())
+    assert figures["hp_depth_db"] == pytest.approx(depth, abs=0.02)
     frequency = FREQUENCY[FREQUENCY >= 1e5]
-    with pytest.raises(MeasureError, match="no loop high-pass"):
+    with pytest.raises(MeasureError, match="misses"):
         transimpedance_figures(frequency, transimpedance(frequency))
 
 
@@ -111,16 +121,42 @@ def test_zero_magnitude_fails():
 
 # Each set is worst in a different figure
 SETS = [
-    {"zt_dbohm": 66.5, "flow_mhz": 0.4, "bw_mhz": 610, "peaking_db": 0.2},
-    {"zt_dbohm": 69.0, "flow_mhz": 0.9, "bw_mhz": 450, "peaking_db": 0.1},
-    {"zt_dbohm": 68.0, "flow_mhz": 0.6, "bw_mhz": 520, "peaking_db": 1.3},
+    {"zt_dbohm": 66.5, "flow_mhz": 0.4, "bw_mhz": 610, "peaking_db": 0.2, "hp_depth_db": 40},
+    {"zt_dbohm": 69.0, "flow_mhz": 0.9, "bw_mhz": 450, "peaking_db": 0.1, "hp_depth_db": 31},
+    {"zt_dbohm": 68.0, "flow_mhz": 0.6, "bw_mhz": 520, "peaking_db": 1.3, "hp_depth_db": 35},
 ]
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
 def test_worst_transimpedance_figure_by_figure(order):
     worst = worst_transimpedance([SETS[k] for k in order])
-    assert worst == {"zt_dbohm": 66.5, "flow_mhz": 0.9, "bw_mhz": 450, "peaking_db": 1.3}
+    assert worst == {"zt_dbohm": 66.5, "flow_mhz": 0.9, "bw_mhz": 450, "peaking_db": 1.3,
+                     "hp_depth_db": 31}
+
+
+@pytest.mark.parametrize("missing", range(3))
+def test_one_missing_cut_off_leaves_the_worst_missing(missing):
+    sets = [dict(figures) for figures in SETS]
+    sets[missing]["bw_mhz"] = MeasureError("no -3 dB point in the sweep")
+    worst = worst_transimpedance(sets)
+    assert isinstance(worst["bw_mhz"], MeasureError)
+    assert worst["zt_dbohm"] == 66.5 and worst["flow_mhz"] == 0.9
+
+
+# ------------------------------------------------------------------------------
+# Slice response
+# ------------------------------------------------------------------------------
+def test_slice_response_gives_known_figures():
+    figures = slice_figures(FREQUENCY, transimpedance(gain=5000.0, low=0, natural=700e6))
+    assert figures["zs_dbohm"] == pytest.approx(20 * np.log10(5000), abs=0.02)
+    assert figures["bw_mhz"] == pytest.approx(second_order_bandwidth(700, 1.0), rel=3e-3)
+    assert figures["peaking_db"] == pytest.approx(second_order_peaking(1.0), abs=0.02)
+
+
+def test_slice_without_roll_off_has_no_bandwidth():
+    frequency = FREQUENCY[FREQUENCY <= 300e6]
+    figures = slice_figures(frequency, transimpedance(frequency, low=0))
+    assert isinstance(figures["bw_mhz"], MeasureError)
 
 
 # ------------------------------------------------------------------------------
@@ -258,6 +294,12 @@ def test_margin_is_the_worst_crossing_either_order(first_phase, second_phase, wo
 def test_loop_gain_without_crossover_fails(dc_gain):
     with pytest.raises(MeasureError, match="never falls through unity"):
         phase_margin(LOOP_FREQUENCY, two_pole(dc_gain, 1e6, 1e15))
+
+
+@pytest.mark.parametrize("dc_gain", [0.5, 200])
+def test_low_end_gain_is_read_at_the_first_frequency(dc_gain):
+    ratio = two_pole(dc_gain, 1e6, 200e6)
+    assert low_end_gain(ratio) == pytest.approx(20 * np.log10(dc_gain), abs=1e-3)
 
 
 def test_reversed_voltage_probe_fails():

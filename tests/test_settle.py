@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ginslice import MeasureError
-from ginslice.settle import pd_current, start_time, wake_time, window_mean
+from ginslice.settle import pd_current, start_figures, wake_times, window_mean
 
 SUPPLY = 1.2
 
@@ -58,6 +58,14 @@ def wake_trace(error=None, vout=0.8, idd=None, pd=None):
             "idd": idd, "pd": pd, "vdd": np.full_like(time, SUPPLY)}
 
 
+def wake_time(trace):
+    """The one wake-up time of a trace with a single release."""
+    (time,) = wake_times(trace)
+    if isinstance(time, MeasureError):
+        raise time
+    return time
+
+
 def test_exponential_settling_gives_known_wake_time():
     expected = TAU * np.log(0.1 / 5e-3)
     assert wake_time(wake_trace()) == pytest.approx(expected * 1e6, abs=1.5e-3)
@@ -107,13 +115,45 @@ def test_wake_trace_settled_throughout_fails():
 def test_wake_trace_settled_before_release_fails():
     trace = wake_trace(error=np.where(WAKE_TIME < 50e-9, 0.1, 0.0),
                        idd=np.full_like(WAKE_TIME, 20e-3))
-    with pytest.raises(MeasureError, match="before pd release"):
+    with pytest.raises(MeasureError, match="pd had no effect"):
         wake_time(trace)
 
 
 def test_wake_trace_without_release_fails():
     with pytest.raises(MeasureError, match="no pd release"):
         wake_time(wake_trace(pd=np.full_like(WAKE_TIME, SUPPLY)))
+
+
+PULSE_TIME = np.arange(0, 4e-6 + 0.5e-9, 1e-9)
+SECOND_PULSE = (2.0e-6, 2.5e-6)
+
+
+def pulse_trace(first_tau, second_tau):
+    """A release at 0.1 us, a pd pulse from 2.0 to 2.5 us, each release settling on its own tau."""
+    time = PULSE_TIME
+    pd = (edge(time, RELEASE, SUPPLY, 0.0) + edge(time, SECOND_PULSE[0], 0.0, SUPPLY)
+          - edge(time, SECOND_PULSE[1], 0.0, SUPPLY))
+    # the output leaves ref 5 ns after pd rises
+    off = (time < RELEASE) | ((time > SECOND_PULSE[0] + 5e-9) & (time < SECOND_PULSE[1]))
+    since = np.where(time < SECOND_PULSE[1], time - RELEASE, time - SECOND_PULSE[1])
+    tau = np.where(time < SECOND_PULSE[1], first_tau, second_tau)
+    error = np.where(off, 0.1, 0.1 * np.exp(-np.maximum(since, 0) / tau))
+    idd = np.where(off, 10e-6, 20e-3)
+    return {"time": time, "vout": 0.8 + error, "vref": np.full_like(time, 0.8),
+            "idd": idd, "pd": pd, "vdd": np.full_like(time, SUPPLY)}
+
+
+@pytest.mark.parametrize("first_tau, second_tau", [(0.2e-6, 0.4e-6), (0.4e-6, 0.2e-6)])
+def test_each_release_gets_its_own_wake_time(first_tau, second_tau):
+    times = wake_times(pulse_trace(first_tau, second_tau))
+    expected = [tau * np.log(0.1 / 5e-3) * 1e6 for tau in (first_tau, second_tau)]
+    assert times == pytest.approx(expected, abs=2e-3)
+
+
+def test_release_not_settled_before_the_next_pulse_fails():
+    first, second = wake_times(pulse_trace(1e-6, 0.2e-6))
+    assert isinstance(first, MeasureError) and "release 1: not settled" in str(first)
+    assert second == pytest.approx(0.2 * np.log(20), abs=2e-3)
 
 
 def test_wake_trace_with_negative_supply_current_fails():
@@ -151,36 +191,47 @@ def settling(tau):
     return 50e-9 + tau * np.log(20)
 
 
+def start_time(trace):
+    """start_ns, raising the MeasureError that left it unmeasured."""
+    value = start_figures(trace)["start_ns"]
+    if isinstance(value, MeasureError):
+        raise value
+    return value
+
+
 # The ramp counts as done once vdd is within 1% of its final value
 @pytest.mark.parametrize("first_tau, second_tau", [(50e-9, 100e-9), (100e-9, 50e-9)])
 def test_start_time_is_the_later_delay_either_order(first_tau, second_tau):
-    start, final = start_time(start_trace(first_tau, second_tau))
-    assert start == pytest.approx(settling(100e-9) * 1e9, abs=2.5)
-    assert final == pytest.approx(10, rel=1e-6)
+    figures = start_figures(start_trace(first_tau, second_tau))
+    assert figures["start_ns"] == pytest.approx(settling(100e-9) * 1e9, abs=2.5)
+    assert figures["iref_ua"] == pytest.approx(10, rel=1e-6)
+    assert figures["kick_pct"] == 0
 
 
 def test_start_time_runs_to_the_last_exit_from_the_band():
     trace = start_trace(20e-9, 20e-9)
     dip = (START_TIME > RAMP_END + 400e-9) & (START_TIME < RAMP_END + 420e-9)
     trace["iref"][dip] = 0.9 * FINAL
-    start, _ = start_time(trace)
-    assert start == pytest.approx(420, abs=2.5)
-
-
-def test_small_start_up_current_is_accepted():
-    start, _ = start_time(start_trace(kick=0.05e-6))
-    assert start == pytest.approx(settling(100e-9) * 1e9, abs=2.5)
+    assert start_time(trace) == pytest.approx(420, abs=2.5)
 
 
 @pytest.mark.parametrize("scale", [0.45, 2.1])
-def test_final_current_outside_5_to_20_ua_fails(scale):
-    with pytest.raises(MeasureError, match="outside 5 to 20 uA"):
-        start_time(start_trace(scale=scale))
+def test_final_current_is_a_figure(scale):
+    figures = start_figures(start_trace(scale=scale))
+    assert figures["iref_ua"] == pytest.approx(10 * scale, rel=1e-6)
+    assert figures["start_ns"] == pytest.approx(settling(100e-9) * 1e9, abs=2.5)
 
 
-def test_start_up_device_still_on_fails():
-    with pytest.raises(MeasureError, match="start-up device"):
-        start_time(start_trace(kick=0.2e-6))
+@pytest.mark.parametrize("kick", [0.05e-6, 0.2e-6])
+def test_start_up_share_is_a_figure(kick):
+    figures = start_figures(start_trace(kick=kick))
+    assert figures["kick_pct"] == pytest.approx(100 * kick / FINAL, rel=1e-6)
+    assert figures["start_ns"] == pytest.approx(settling(100e-9) * 1e9, abs=2.5)
+
+
+def test_no_final_reference_current_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        start_figures(start_trace(scale=0.0))
 
 
 def test_reference_not_settled_before_the_pulse_fails():

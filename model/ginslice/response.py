@@ -3,10 +3,10 @@
 # ==============================================================================
 import numpy as np
 
-from ginslice import MeasureError
+from ginslice import MeasureError, attempt
 
 MIDBAND = 20e6
-HIGH_PASS_DEPTH = 20.0
+HIGH_PASS_FREQUENCY = 10e3
 NOISE_START = 1e6
 NOISE_STOP = 1e9
 
@@ -39,46 +39,66 @@ def first_fall(log_frequency, level_db, threshold):
 
 
 def transimpedance_figures(frequency, magnitude):
-    """zt_dbohm, peaking_db, flow_mhz and bw_mhz of one response."""
+    """zt_dbohm, flow_mhz, bw_mhz, peaking_db and hp_depth_db of one response.
+
+    A cut-off that the sweep does not show is returned as its MeasureError.
+    The adder share alone leaves a 6 dB shelf near 50 kHz with a -3 dB point
+    of its own, so hp_depth_db, the depth of the response at 10 kHz under
+    midband, tells a working loop high-pass from a dead loop.
+    """
     level = decibels(magnitude)
     midband = at_frequency(frequency, magnitude, MIDBAND)
-    threshold = midband - 3
-    log_frequency = np.log10(frequency)
-    log_midband = np.log10(MIDBAND)
-
-    lower = frequency < MIDBAND
-    downward = first_fall(np.concatenate(([log_midband], log_frequency[lower][::-1])),
-                          np.concatenate(([midband], level[lower][::-1])), threshold)
-    if downward is None:
-        raise MeasureError("no low cut-off in the sweep")
-    # The adder share alone gives a 6 dB shelf near 50 kHz, so a dead loop
-    # still shows a -3 dB point. A working loop drives the lowest
-    # frequencies far below midband.
-    if level[0] > midband - HIGH_PASS_DEPTH:
-        raise MeasureError(f"no loop high-pass: {midband - level[0]:.3g} dB below midband at "
-                           f"{frequency[0]:.4g} Hz, at least {HIGH_PASS_DEPTH:g} dB needed")
-    upper = frequency > MIDBAND
-    upward = first_fall(np.concatenate(([log_midband], log_frequency[upper])),
-                        np.concatenate(([midband], level[upper])), threshold)
-    if upward is None:
-        raise MeasureError("no -3 dB point in the sweep")
-
     return {
         "zt_dbohm": midband,
-        "flow_mhz": 10**downward / 1e6,
-        "bw_mhz": 10**upward / 1e6,
+        "flow_mhz": attempt(lambda: lower_cutoff(frequency, level, midband) / 1e6),
+        "bw_mhz": attempt(lambda: upper_cutoff(frequency, level, midband) / 1e6),
         "peaking_db": max(level.max() - midband, 0.0),
+        "hp_depth_db": midband - at_frequency(frequency, magnitude, HIGH_PASS_FREQUENCY),
     }
+
+
+def lower_cutoff(frequency, level, midband):
+    """Frequency below MIDBAND where the response first falls 3 dB under midband."""
+    lower = frequency < MIDBAND
+    downward = first_fall(np.concatenate(([np.log10(MIDBAND)], np.log10(frequency[lower])[::-1])),
+                          np.concatenate(([midband], level[lower][::-1])), midband - 3)
+    if downward is None:
+        raise MeasureError("no low cut-off in the sweep")
+    return 10**downward
+
+
+def upper_cutoff(frequency, level, midband):
+    """Frequency above MIDBAND where the response first falls 3 dB under midband."""
+    upper = frequency > MIDBAND
+    upward = first_fall(np.concatenate(([np.log10(MIDBAND)], np.log10(frequency[upper]))),
+                        np.concatenate(([midband], level[upper])), midband - 3)
+    if upward is None:
+        raise MeasureError("no -3 dB point in the sweep")
+    return 10**upward
+
+
+def slice_figures(frequency, magnitude):
+    """zs_dbohm, peaking_db and bw_mhz of a DC-coupled slice response."""
+    level = decibels(magnitude)
+    midband = at_frequency(frequency, magnitude, MIDBAND)
+    return {
+        "zs_dbohm": midband,
+        "bw_mhz": attempt(lambda: upper_cutoff(frequency, level, midband) / 1e6),
+        "peaking_db": max(level[frequency >= MIDBAND].max() - midband, 0.0),
+    }
+
+
+WORST = {"zt_dbohm": min, "flow_mhz": max, "bw_mhz": min, "peaking_db": max, "hp_depth_db": min}
 
 
 def worst_transimpedance(figure_sets):
-    """The worst of several responses, figure by figure."""
-    return {
-        "zt_dbohm": min(figures["zt_dbohm"] for figures in figure_sets),
-        "flow_mhz": max(figures["flow_mhz"] for figures in figure_sets),
-        "bw_mhz": min(figures["bw_mhz"] for figures in figure_sets),
-        "peaking_db": max(figures["peaking_db"] for figures in figure_sets),
-    }
+    """The worst of several responses, figure by figure; a missing one stays missing."""
+    worst = {}
+    for name, pick in WORST.items():
+        values = [figures[name] for figures in figure_sets]
+        missing = [value for value in values if isinstance(value, MeasureError)]
+        worst[name] = missing[0] if missing else pick(values)
+    return worst
 
 
 # ------------------------------------------------------------------------------
@@ -132,6 +152,11 @@ def return_ratio(data, injection=1.0, tolerance=1e-4):
     voltage_ratio = -va1 / vb1
     current_ratio = -ip2 / (ip2 + injection)
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def low_end_gain(ratio):
+    """Loop gain in dB at the first frequency of the sweep."""
+    return decibels(np.abs(ratio[:1]))[0]
 
 
 def phase_margin(frequency, ratio):

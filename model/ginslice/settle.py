@@ -3,7 +3,7 @@
 # ==============================================================================
 import numpy as np
 
-from ginslice import MeasureError
+from ginslice import MeasureError, attempt
 
 TAIL = 100e-9
 MINIMUM_WINDOW_SAMPLES = 3
@@ -71,15 +71,23 @@ def settled_from(time, settled, what):
 # ------------------------------------------------------------------------------
 # Wake-up from power-down
 # ------------------------------------------------------------------------------
-def wake_time(data, window=5e-3):
-    """Microseconds from pd release until out and ref agree within the window."""
+def wake_times(data, window=5e-3):
+    """Microseconds from each pd release until out and ref agree within the window.
+
+    A release that does not settle in its interval gives its MeasureError.
+
+    Each release is judged up to the start of the next rise of pd (10% of the
+    supply), or to the end of the run.
+    Settled means |out - ref| below the window, the supply current above half
+    its active value, and out between 0.4 V and vdd - 0.1 V.
+    """
     time, vout, vref, idd, pd = (data[name] for name in ("time", "vout", "vref", "idd", "pd"))
     supply = data["vdd"][-1]
 
     releases = crossings(time, pd, supply / 2, "fall")
     if len(releases) == 0:
         raise MeasureError("wakeup: no pd release")
-    release = releases[-1]
+    rises = crossings(time, pd, 0.1 * supply, "rise")
 
     active = tail_mean(time, idd)
     if active <= 0:
@@ -87,29 +95,47 @@ def wake_time(data, window=5e-3):
 
     settled = ((np.abs(vout - vref) < window) & (idd > active / 2)
                & (vout > 0.4) & (vout < supply - 0.1))
+    times = []
+    for number, release in enumerate(releases, start=1):
+        later = rises[rises > release]
+        stop = later[0] if len(later) else time[-1]
+        inside = (time >= release) & (time <= stop)
+        times.append(attempt(settled_after, time[inside], settled[inside], release,
+                             f"wakeup after release {number}"))
+    return times
+
+
+def settled_after(time, settled, release, what):
     if np.all(settled):
-        raise MeasureError("wakeup: settled throughout, pd had no effect")
-    end = settled_from(time, settled, "wakeup")
-    if end < release:
-        raise MeasureError("wakeup: settled before pd release")
-    return (end - release) * 1e6
+        raise MeasureError(f"{what}: settled throughout, pd had no effect")
+    return (settled_from(time, settled, what) - release) * 1e6
 
 
 # ------------------------------------------------------------------------------
 # Bias start-up
 # ------------------------------------------------------------------------------
-def start_time(data, band=0.05):
-    """Reference start-up in ns after the supply ramp and after a pd pulse."""
-    time, vdd, pd, iref, istart = (data[name] for name in ("time", "vdd", "pd", "iref", "istart"))
-    supply = vdd[-1]
+def start_figures(data, band=0.05):
+    """Reference current, start-up device share and start-up time.
 
+    start_ns is the later of the delays after the supply ramp and after a pd
+    pulse until the reference current stays within the band of its final
+    value. The range of the final current and the share still carried by the
+    start-up device are figures of their own, judged by rows.
+    """
+    time, iref, istart = (data[name] for name in ("time", "iref", "istart"))
     final = tail_mean(time, iref)
-    if not 5e-6 <= final <= 20e-6:
-        raise MeasureError(f"startup: final reference current {final * 1e6:.4g} uA "
-                           "outside 5 to 20 uA")
-    kick = tail_mean(time, np.abs(istart))
-    if kick >= 0.01 * final:
-        raise MeasureError(f"startup: start-up device still carries {kick * 1e9:.4g} nA")
+    if final <= 0:
+        raise MeasureError(f"startup: final reference current {final:.4g} A is not positive")
+    return {
+        "start_ns": attempt(start_time, data, final, band),
+        "iref_ua": final * 1e6,
+        "kick_pct": 100 * tail_mean(time, np.abs(istart)) / final,
+    }
+
+
+def start_time(data, final, band):
+    time, vdd, pd, iref = (data[name] for name in ("time", "vdd", "pd", "iref"))
+    supply = vdd[-1]
 
     ramped = np.flatnonzero(np.abs(vdd - supply) <= 0.01 * supply)
     ramp_end = time[ramped[0]]
@@ -126,8 +152,7 @@ def start_time(data, band=0.05):
     first = settled_from(time[before], inside[before], "startup before the pd pulse") - ramp_end
     after = time >= release
     second = settled_from(time[after], inside[after], "startup after pd release") - release
-
-    return max(first, second, 0.0) * 1e9, final * 1e6
+    return max(first, second, 0.0) * 1e9
 
 
 def first_after(times, start, what):
