@@ -12,7 +12,7 @@ from ginslice.datafile import read
 from ginslice.prbs import eye_figures
 from ginslice.response import (input_noise, low_end_gain, phase_margin, return_ratio,
                                slice_figures, transimpedance_figures, worst_transimpedance)
-from ginslice.settle import pd_current, start_figures, wake_times
+from ginslice.settle import pd_current, power_on_time, start_figures, wake_times
 
 PROBE_COLUMNS = [f"{node}{run}_{part}" for run in (1, 2) for node in ("va", "vb", "ip")
                  for part in ("re", "im")]
@@ -96,6 +96,10 @@ def wakeup(folder):
     return figures
 
 
+def poweron(folder):
+    return {"settle_us": power_on_time(read(folder / "poweron.dat", ["vout", "vref", "idd", "vdd"]))}
+
+
 def pdcur(folder):
     return {"idd_ua": pd_current(read(folder / "pdcur.dat", ["idd"]))}
 
@@ -105,7 +109,8 @@ def startup(folder):
 
 
 BENCHES = {"prbs": prbs, "ac": ac, "noise": noise, "stb": stb, "loopstb": loopstb,
-           "wakeup": wakeup, "pdcur": pdcur, "startup": startup, "slice": slice_response}
+           "wakeup": wakeup, "pdcur": pdcur, "startup": startup, "slice": slice_response,
+           "poweron": poweron}
 
 
 def main(arguments):

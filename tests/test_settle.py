@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ginslice import MeasureError
-from ginslice.settle import pd_current, start_figures, wake_times, window_mean
+from ginslice.settle import pd_current, power_on_time, start_figures, wake_times, window_mean
 
 SUPPLY = 1.2
 
@@ -161,6 +161,31 @@ def test_wake_trace_with_negative_supply_current_fails():
     trace["idd"] = -trace["idd"]
     with pytest.raises(MeasureError, match="not positive"):
         wake_time(trace)
+
+
+# ------------------------------------------------------------------------------
+# Power-on
+# ------------------------------------------------------------------------------
+def power_on_trace(tau, ramp=10e-6):
+    time = np.arange(0, 20e-6 + 0.5e-9, 2e-9)
+    vdd = SUPPLY * np.minimum(time / ramp, 1)
+    error = 0.05 * np.exp(-np.maximum(time - ramp, 0) / tau)
+    return {"time": time, "vout": 0.7 + error, "vref": np.full_like(time, 0.7),
+            "idd": np.full_like(time, 20e-3), "vdd": vdd}
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_power_on_time_counts_from_the_end_of_the_ramp(tau):
+    # the ramp counts as ended at 99% of the supply, 0.1 us early
+    expected = tau * np.log(0.05 / 5e-3) + 0.1e-6
+    assert power_on_time(power_on_trace(tau)) == pytest.approx(expected * 1e6, abs=5e-3)
+
+
+def test_power_on_never_settled_fails():
+    trace = power_on_trace(0.5e-6)
+    trace["vout"] = trace["vout"] + 6e-3
+    with pytest.raises(MeasureError, match="poweron: not settled"):
+        power_on_time(trace)
 
 
 # ------------------------------------------------------------------------------

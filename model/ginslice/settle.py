@@ -74,14 +74,13 @@ def settled_from(time, settled, what):
 def wake_times(data, window=5e-3):
     """Microseconds from each pd release until out and ref agree within the window.
 
-    A release that does not settle in its interval gives its MeasureError.
-
     Each release is judged up to the start of the next rise of pd (10% of the
-    supply), or to the end of the run.
-    Settled means |out - ref| below the window, the supply current above half
-    its active value, and out between 0.4 V and vdd - 0.1 V.
+    supply), or to the end of the run, and one that does not settle in that
+    interval gives its MeasureError. Settled means |out - ref| below the
+    window, the supply current above half its active value, and out between
+    0.4 V and vdd - 0.1 V.
     """
-    time, vout, vref, idd, pd = (data[name] for name in ("time", "vout", "vref", "idd", "pd"))
+    time, idd, pd = data["time"], data["idd"], data["pd"]
     supply = data["vdd"][-1]
 
     releases = crossings(time, pd, supply / 2, "fall")
@@ -93,8 +92,7 @@ def wake_times(data, window=5e-3):
     if active <= 0:
         raise MeasureError(f"wakeup: active supply current {active:.4g} A is not positive")
 
-    settled = ((np.abs(vout - vref) < window) & (idd > active / 2)
-               & (vout > 0.4) & (vout < supply - 0.1))
+    settled = settled_mask(data, active, window)
     times = []
     for number, release in enumerate(releases, start=1):
         later = rises[rises > release]
@@ -103,6 +101,27 @@ def wake_times(data, window=5e-3):
         times.append(attempt(settled_after, time[inside], settled[inside], release,
                              f"wakeup after release {number}"))
     return times
+
+
+def settled_mask(data, active, window):
+    """Samples where out is within the window of ref and the macro is awake."""
+    vout, supply = data["vout"], data["vdd"][-1]
+    return ((np.abs(vout - data["vref"]) < window) & (data["idd"] > active / 2)
+            & (vout > 0.4) & (vout < supply - 0.1))
+
+
+def power_on_time(data, window=5e-3):
+    """Microseconds from the end of the supply ramp until out settles on ref.
+
+    The ramp ends where vdd first comes within 1% of its final value.
+    """
+    time, vdd = data["time"], data["vdd"]
+    active = tail_mean(time, data["idd"])
+    if active <= 0:
+        raise MeasureError(f"poweron: active supply current {active:.4g} A is not positive")
+    ramp_end = time[np.flatnonzero(np.abs(vdd - vdd[-1]) <= 0.01 * vdd[-1])[0]]
+    settled = settled_mask(data, active, window)
+    return (settled_from(time, settled, "poweron") - ramp_end) * 1e6
 
 
 def settled_after(time, settled, release, what):
