@@ -204,3 +204,75 @@ These failures were met while the bias was designed.
   every comparator finger is 5 um wide.
 - bgood rose 7 ns after release at fast_hot with no current yet. Fix: the
   slow PMOS mirror moved to the diode side, so a lag can only delay bgood.
+
+3 Bias over corners
+===================
+
+3.1 Choice between reference-fed stages and a regulated rail
+-------------------------------------------------------------
+
+The landed slice runs each stage from vdd through an rppd load, so its
+bandwidth on the slice alone (``benches/slice.sp``) spreads from 310 MHz at
+slow_hot to 1298 MHz at fast_cold. Two first cuts were built on the slice
+alone and simulated with ``signoff sim`` on exploration configurations that
+were not committed (schematic):
+
+- Reference-fed stages: each stage takes most of its current from PMOS
+  sources mirrored from ginslice_bias, and each load ends on a level shared
+  by the slices (three levels, 110 pF of cap_cmim in all).
+- A regulated rail: the slice headers become the pass devices of one rail,
+  regulated so that a replica of one stage-1 finger draws 5.25 times the
+  reference current, and stage 1 84 times (163 pF of cap_cmim on the rail).
+
+Both were loaded by nine real slices, with all eight signal pieces driven
+together, since the shared nodes couple the slices only in common mode.
+
+.. list-table:: Slice alone, all eight pieces driven (schematic)
+   :header-rows: 1
+
+   * - Condition
+     - Reference-fed bw (MHz), peaking (dB), pm (deg)
+     - Regulated rail bw (MHz), peaking (dB), pm (deg)
+   * - tt
+     - 641, 0.33, 66.8
+     - 620, 0.62, 63.0
+   * - slow_hot
+     - 563, 0.21, 69.8
+     - 649, 0.51, 62.1
+   * - ff, 125 C, 1.08 V
+     - 709, 0.30, 68.0
+     - 723, 0.63, 62.4
+   * - fast_cold
+     - 681, 0.49, 64.8
+     - 611, 0.82, 63.2
+   * - fast_hot
+     - 894, 0.29, 65.3
+     - 763, 0.74, 61.6
+   * - slow_cold
+     - 416, 0.40, 68.8
+     - 433, 0.47, 66.5
+   * - tt at 1.08 V and 1.32 V
+     - 555 and 717
+     - 580 and 650
+
+Slice current at tt is 1.56 mA (reference-fed) and 1.51 mA (rail), each with
+its share of the added blocks. One slice's input noise at fast_hot is
+0.258 uA and 0.255 uA. The regulator's noise reaches the eight slices
+coherently and adds 1.5 to 4.5% to the whole-path estimate.
+
+The regulated rail was chosen. Over tt, slow_hot, fast_cold, fast_hot and
+ff at 125 C and 1.08 V its bandwidth spreads 1.25 to 1 against 1.59 to 1,
+and with slow_cold 1.76 to 1 against 2.15 to 1. It needs no PMOS source at the stage-1 drain
+(whose noise sits at 0.24 to 0.30 of gm1 in the other direction, against the
+0.3 limit), and its stage transistors keep their drain levels without a
+source headroom of 58 to 108 mV at slow_hot. Its peaking with all slices
+lit comes from the shared rail impedance (10 to 17 ohm up to 50 MHz) and is
+taken up in the slice compensation.
+
+Both directions miss at slow_cold, where the reference falls to 6.08 uA.
+The landed beta multiplier holds gm R constant for its own 1 um devices, not
+for the 0.13 um stage devices: a stage-1 device fed from it in proportion
+gives gm1 R1 of 3.49 at slow_cold, 4.14 at tt and 4.85 at fast_hot (an
+exploration deck of the reference feeding a stage-1 replica on its load).
+The rail's target therefore comes from a reference that holds the gm of a
+0.13 um device.

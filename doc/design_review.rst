@@ -136,7 +136,103 @@ model work.
      - Not built yet: listed in signoff/pending (layout-core, analog-config,
        fault-layout).
 
-2 Runs
+2 Review of the bias change
+===========================
+
+The bias change of doc/corner_bias.rst (a regulated slice rail, a share
+servo in the reference unit) was read before the macro was changed by one
+reviewer who had no part in it, with the specification, the plan, the
+first-cut netlists of the rail and the exploration run logs. The review ran
+no simulation. The table gives each finding and the change made to the
+plan. The last column names the run that covers it, and its result once
+that run is made.
+
+.. list-table:: Findings on the bias change
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - B1
+     - The slice reference that holds the 0.13 um gm is not built, and a
+       plain beta multiplier of 0.13 um devices sees vdd - V_SG on its
+       second NMOS, so its current moves 12 to 22% from 1.08 to 1.32 V and
+       the slice bandwidth about 30%. With the 1.26 to 1 spread of rppd
+       sheet resistance this leaves about 1.64 to 1 against 1.8.
+     - serious
+     - The core's NMOS drains are held at equal voltage (cascode or
+       matched drains); the current must stay within 3% over the supply.
+     - Slice reference bench at tt, slow_cold and fast_hot at 1.08 and
+       1.32 V; slice bench at tt at both supplies.
+   * - B2
+     - A second self-biased core with no start-up of its own can rest at
+       zero: vg stays at vdd, every pass device is off and the macro never
+       wakes, while the startup row, which times the first core only,
+       passes.
+     - serious
+     - The slice reference gets its own start-up, released by its own
+       current sense; bias-good waits for both currents; the startup
+       bench prints the figures of both.
+     - startup at five corners and the crossings with both currents.
+   * - B3
+     - The replica's current comparison (one 5 um finger against its copy)
+       is common to all nine slices: 4.95% sigma of stage-1 current and
+       10.4% sigma of bandwidth over ten draws at tt. Four fingers only
+       halve it, so -3 sigma falls below 400 MHz.
+     - serious
+     - The regulator forces the target current into a replica finger on
+       sixteen times the stage-1 load and holds the rail equal to that node
+       with a long-L error amplifier, so only the replica's threshold
+       mismatch remains (about 1% sigma).
+     - slice and stb with ``--samples`` at tt, slow_cold and fast_hot.
+   * - B4
+     - The loop is unchanged, so the closed-loop offset at fast_hot stays at
+       1.62 mV mean and 1.37 mV sigma (5.7 mV at mean plus 3 sigma) against
+       the 2.5 mV target.
+     - serious
+     - Preset switches held at zero drain-source voltage after the preset,
+       the pd pull-down on vsink stacked, the track tail and the integrator
+       doubled together, the OTA pair and mirrors made larger.
+     - ``make capture`` at five corners with mean and sigma of the offset;
+       wakeup_mismatch at tt, slow_cold and fast_hot.
+   * - B5
+     - A stability bench with one slice probed reads 5 degrees more margin
+       than with all eight probed, and the regulator and the share servo,
+       two new feedback loops, have no row.
+     - moderate
+     - stb probes every signal slice at once with the rail, the regulator
+       and the replica present; the regulator and the servo get loop-gain
+       benches and rows of the project.
+     - stb, regulator and servo loop gain at five corners and the
+       crossings.
+   * - B6
+     - At slow_hot with bcs passives the rail must reach about 0.98 V; the
+       header and pass device leave too little drop, the target sink leaves
+       saturation and the regulator drops out.
+     - moderate
+     - Header and pass device widened, wiring drop counted.
+     - Slice levels, regulator loop gain and slice bench at slow_hot_bcs
+       and at ff, 125 C, 1.08 V.
+   * - B7
+     - 163 pF of rail decoupling is 2 to 3.5 times a slice's area, so the
+       slice pitch and the slice-to-unit wires grow beyond the 15 fF wire
+       estimate, and the peaking depends on the decoupling.
+     - moderate
+     - The core is floorplanned with the decoupling before the wire loads
+       are fixed; the extracted core carries them.
+     - Extracted core bandwidth (corebw) and ac of the macro with the drawn
+       core.
+
+The reviewer also noted that the spread figures in section 3.1 of the design
+notes leave out slow_cold, that one replica finger draws 5.25 times the
+reference (stage 1 draws 84 times), and that the current budget of the
+regulator and the adder servo was not given. The notes and
+doc/corner_bias.rst were corrected.
+
+3 Runs
 ======
 
 The runs named above are listed below. The first is part of CI; the others are
