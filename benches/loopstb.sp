@@ -23,17 +23,23 @@ I8      cath  in8   dc 5.25u
 
 * macro built as in ginslice_frontend, with the probe in vsink
 .param run1=1 run2=0
-Xcore   in1 in2 in3 in4 in5 in6 in7 in8 out vcore pd vdd vss ginslice_core
+Xcore   in1 in2 in3 in4 in5 in6 in7 in8 out vcore pbias vg rail pd vdd vss ginslice_core
 Vprobe  vsink vcore dc 0  ac {run1}
 Iprobe  0     vcore dc 0  ac {run2}
-Xrep    inr   sr    sr    vs0   pd    vdd   vss   ginslice_tia
+Xreg    is    rail  vg    rgood pd    vdd   vss   ginslice_rail
+Xrep    inr   sr    sr    vs0   vg    rail  pd    vdd   vss   ginslice_tia
 XCdum   inr   vss   cap_cmim w=34.2u l=34.2u
-Xref    sr    ref   pd    vdd   vss   ginslice_refunit
+Xref    sr    ref   refdrain pbias pd vdd   vss   ginslice_refunit
+Xshare  refdrain pbias ibs pd   vdd   vss   ginslice_share
+Cw_rd   refdrain vss 5f
 Cw_sr   sr    vss   15f
-Xloop   out   ref   vsink vs0   ib    bgood pd    vdd   vss   ginslice_loop
-Xbias   ib    bgood pd    vdd   vss   ginslice_bias
+Xloop   out   ref   vsink vs0   ib    bgood rgood pd    vdd   vss   ginslice_loop
+Xbias   ib    ibs   is    bgood pd    vdd   vss   ginslice_bias
+Cw_is   is    vss   10f
 Cw_vs0  vs0   vss   20f
 Cw_ib   ib    vss   10f
+Cw_ibs  ibs   vss   10f
+Cw_pb   pbias vss   30f
 Cout    out   0     150f
 Cref    ref   0     150f
 

@@ -1,45 +1,150 @@
 * ==============================================================================
-* stb.sp  Loop gain of one slice with its piece and its load
+* stb.sp  Loop gain of the eight lit slices on the shared rail
 * ==============================================================================
 .include photodiode.inc
 
-* supplies
+* ------------------------------------------------------------------------------
+* Common-mode load of a slice
+* ------------------------------------------------------------------------------
+* One adder unit on eight times the adder load, with one of the eight share
+* devices. An ideal integrator on its gate stands in for the share servo: it
+* holds the unit drain at the servo's level, 0.62 of vdd, and leaves the gate
+* grounded for signal as the servo's 20 pF does.
+.subckt unit_load a pd vdd vss
+XMu     refu  a     vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2
+XMhdr   vddh  pd    vdd   vdd  sg13_lv_pmos w=8u  l=0.13u
+XRl1    vddh  rmid  vss        rppd w=1u l=6.8u b=0
+XRl2    rmid  refu  vss        rppd w=1u l=6.8u b=0
+XMs     refu  pbias vdd   vdd  sg13_lv_pmos w=40u l=0.25u ng=8
+Evt     vt    vss   vdd   vss  0.62
+Gsv     vss   pbias refu  vt   1m
+Cpb     pbias vss   1u
+Cw_refu refu  vss   21f
+.ends unit_load
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
 Vdd     vdd   0     {vdd}
 Vss     vss   0     0
 Vpd     pd    0     0
 Vcath   cath  0     {vdd}
 
-* piece at one eighth of the average photocurrent
-Xpd     in    cath  photodiode_piece
-Iph     cath  in    dc 5.25u
+* ------------------------------------------------------------------------------
+* Bias and rail regulator
+* ------------------------------------------------------------------------------
+* The bias feeds the rail target through is; its loop and share outputs go to
+* the diodes that take them in the macro.
+Xbias   ib    ibs   is    bgood pd    vdd  vss   ginslice_bias
+XMlib   ib    ib    vss   vss  sg13_lv_nmos w=20u l=2u ng=4
+XMlibs  ibs   ibs   vss   vss  sg13_lv_nmos w=20u l=2u ng=4
 
-* sink bias, a sink copy at the standing current plus the photocurrent
+Xreg    is    rail  vg    rgood pd    vdd   vss   ginslice_rail
+Cw_is   is    vss   10f
+Cw_rail rail  vss   100f
+Cw_vg   vg    vss   100f
+
+* sink bias in place of the offset loop, at I0 plus the photocurrent and at I0
 Ibias   vdd   vs    dc 11.25u
 XMs0    vs    vs    s0    vss  sg13_lv_nmos w=2u l=1u
 XRs0    s0    vss   vss        rppd w=0.5u l=19u b=0
+Ib0     vdd   vs0   dc 6u
+XMr0    vs0   vs0   r0    vss  sg13_lv_nmos w=2u l=1u
+XRr0    r0    vss   vss        rppd w=0.5u l=19u b=0
 
-* slice, probe between out and fb
+* ------------------------------------------------------------------------------
+* Eight lit slices, each probed between out and fb
+* ------------------------------------------------------------------------------
+* The slices couple through the rail in common mode only, so every signal
+* slice is broken at once and the first one is read.
 .param run1=1 run2=0
-Xs      in    fb    out   vs    pd    vdd   vss   ginslice_tia
-Vprobe  out   fb    dc 0  ac {run1}
-Iprobe  0     fb    dc 0  ac {run2}
+Xpd1    in1   cath  photodiode_piece
+Iph1    cath  in1   dc 5.25u
+Xs1     in1   fb1   out   vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe  out   fb1   dc 0  ac {run1}
+Iprobe  0     fb1   dc 0  ac {run2}
+Xu1     out   pd    vdd   vss   unit_load
+Cw_out  out   vss   15f
 
-* common-mode load, one unit on eight times the load
-Xu      out   ul    pd    vdd   vss   ginslice_refunit
-Cw_out  out   0     15f
-Cu      xu.refu 0   21f
+Xpd2    in2   cath  photodiode_piece
+Iph2    cath  in2   dc 5.25u
+Xs2     in2   fb2   s2    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe2 s2    fb2   dc 0  ac {run1}
+Iprobe2 0     fb2   dc 0  ac {run2}
+Xu2     s2    pd    vdd   vss   unit_load
+Cw_s2   s2    vss   15f
 
-.save v(out) v(fb) i(vprobe)
+Xpd3    in3   cath  photodiode_piece
+Iph3    cath  in3   dc 5.25u
+Xs3     in3   fb3   s3    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe3 s3    fb3   dc 0  ac {run1}
+Iprobe3 0     fb3   dc 0  ac {run2}
+Xu3     s3    pd    vdd   vss   unit_load
+Cw_s3   s3    vss   15f
+
+Xpd4    in4   cath  photodiode_piece
+Iph4    cath  in4   dc 5.25u
+Xs4     in4   fb4   s4    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe4 s4    fb4   dc 0  ac {run1}
+Iprobe4 0     fb4   dc 0  ac {run2}
+Xu4     s4    pd    vdd   vss   unit_load
+Cw_s4   s4    vss   15f
+
+Xpd5    in5   cath  photodiode_piece
+Iph5    cath  in5   dc 5.25u
+Xs5     in5   fb5   s5    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe5 s5    fb5   dc 0  ac {run1}
+Iprobe5 0     fb5   dc 0  ac {run2}
+Xu5     s5    pd    vdd   vss   unit_load
+Cw_s5   s5    vss   15f
+
+Xpd6    in6   cath  photodiode_piece
+Iph6    cath  in6   dc 5.25u
+Xs6     in6   fb6   s6    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe6 s6    fb6   dc 0  ac {run1}
+Iprobe6 0     fb6   dc 0  ac {run2}
+Xu6     s6    pd    vdd   vss   unit_load
+Cw_s6   s6    vss   15f
+
+Xpd7    in7   cath  photodiode_piece
+Iph7    cath  in7   dc 5.25u
+Xs7     in7   fb7   s7    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe7 s7    fb7   dc 0  ac {run1}
+Iprobe7 0     fb7   dc 0  ac {run2}
+Xu7     s7    pd    vdd   vss   unit_load
+Cw_s7   s7    vss   15f
+
+Xpd8    in8   cath  photodiode_piece
+Iph8    cath  in8   dc 5.25u
+Xs8     in8   fb8   s8    vs    vg    rail  pd    vdd   vss   ginslice_tia
+Vprobe8 s8    fb8   dc 0  ac {run1}
+Iprobe8 0     fb8   dc 0  ac {run2}
+Xu8     s8    pd    vdd   vss   unit_load
+Cw_s8   s8    vss   15f
+
+* replica slice, dummy piece and its reference unit
+XCdum   inr   vss              cap_cmim w=34.2u l=34.2u
+Xr      inr   sr    sr    vs0   vg    rail  pd    vdd   vss   ginslice_tia
+Xur     sr    pd    vdd   vss   unit_load
+Cw_sr   sr    vss   15f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.save v(out) v(fb1) i(vprobe)
 .control
 set wr_singlescale
 set wr_vecnames
+
+op
+
 
 * voltage drive, then current drive
 ac dec 20 1meg 100g
 let va1_re = real(v(out))
 let va1_im = imag(v(out))
-let vb1_re = real(v(fb))
-let vb1_im = imag(v(fb))
+let vb1_re = real(v(fb1))
+let vb1_im = imag(v(fb1))
 let ip1_re = real(i(vprobe))
 let ip1_im = imag(i(vprobe))
 set driven = $curplot
@@ -49,8 +154,8 @@ reset
 ac dec 20 1meg 100g
 let va2_re = real(v(out))
 let va2_im = imag(v(out))
-let vb2_re = real(v(fb))
-let vb2_im = imag(v(fb))
+let vb2_re = real(v(fb1))
+let vb2_im = imag(v(fb1))
 let ip2_re = real(i(vprobe))
 let ip2_im = imag(i(vprobe))
 let va1_re = {$driven}.va1_re

@@ -1,29 +1,33 @@
 * ==============================================================================
-* ginslice_refunit.sp  Reference unit, one eighth of the adder
+* ginslice_refunit.sp  Reference unit, half of the adder
 * ==============================================================================
-.subckt ginslice_refunit a ref pd vdd vss
+.subckt ginslice_refunit a ref drain pbias pd vdd vss
 
-* unit on eight times the load
-XMu     refu  a     vss   vss  sg13_lv_nmos w=7u l=0.3u ng=2     ; equal to one adder unit
-XMhdr   vddh  pd    vdd   vdd  sg13_lv_pmos w=8u l=0.13u ng=1    ; same drop as the adder header at one eighth of its current
-XRl1    vddh  rmid  vss        rppd w=1u l=5.45u b=0             ; two adder load segments in series
-XRl2    rmid  refu  vss        rppd w=1u l=5.45u b=0             ; as XRl1
-Cw_refu refu  vss   5f
+* gate filter
+* The replica output carries no signal, so the four unit gates sit behind an
+* RC. It keeps their Miller load out of the replica loop.
+XRg     a     ag    vss        rppd w=1u l=19.2u b=0             ; 5 kohm, isolates the gates above 30 MHz
+XCg     ag    vss              cap_cmim w=25.8u l=25.8u          ; 1 pF
 
-* current share, one eighth of the adder
-XMps    refu  pbias vdd   vdd  sg13_lv_pmos w=10u l=0.26u ng=2   ; two adder fingers
-XMpdio  pbias pbias vdd   vdd  sg13_lv_pmos w=5u  l=0.26u ng=1   ; ratio 2 keeps the adder current ratio
-XMr1    pbias a     vss   vss  sg13_lv_nmos w=0.5u l=0.3u        ; four adder replicas, a carries no data
-XMr2    pbias a     vss   vss  sg13_lv_nmos w=0.5u l=0.3u        ; as XMr1
-XMr3    pbias a     vss   vss  sg13_lv_nmos w=0.5u l=0.3u        ; as XMr1
-XMr4    pbias a     vss   vss  sg13_lv_nmos w=0.5u l=0.3u        ; as XMr1
+* four units on twice the adder load
+* Four units average the unit mismatch, which reaches ref with eight times
+* the gain of one adder unit and sets the loop capture margin.
+XMu1    drain ag    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; equal to one adder unit
+XMu2    drain ag    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
+XMu3    drain ag    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
+XMu4    drain ag    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
+XMhdr   vddh  pd    vdd   vdd  sg13_lv_pmos w=32u l=0.13u ng=4   ; same drop as the adder header at half its current
+XRl1    vddh  drain vss        rppd w=1u l=6.8u b=0              ; two adder load segments in parallel
+XRl2    vddh  drain vss        rppd w=1u l=6.8u b=0              ; as XRl1
+Cw_d    drain vss   10f
+
+* current share, half of the adder
+XMs1    drain pbias vdd   vdd  sg13_lv_pmos w=40u l=0.25u ng=8   ; equal to one adder share device
+XMs2    drain pbias vdd   vdd  sg13_lv_pmos w=40u l=0.25u ng=8   ; as XMs1
+XMs3    drain pbias vdd   vdd  sg13_lv_pmos w=40u l=0.25u ng=8   ; as XMs1
+XMs4    drain pbias vdd   vdd  sg13_lv_pmos w=40u l=0.25u ng=8   ; as XMs1
 
 * low-pass to ref
-XRlp    refu  ref   vss        rppd w=0.5u l=38.4u b=0           ; 20 kohm
+XRlp    drain ref   vss        rppd w=0.5u l=38.4u b=0           ; 20 kohm
 XClp    ref   vss              cap_cmim w=32.7u l=32.7u          ; 1.6 pF, pole near 5 MHz filters replica noise
-
-* power-down
-XMinvn  pdb   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter
-XMinvp  pdb   pd    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMOS for a mid-rail trip
-XMpu    pbias pdb   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       ; minimum pull-up, share off in power-down
 .ends ginslice_refunit

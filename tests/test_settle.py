@@ -150,6 +150,19 @@ def test_each_release_gets_its_own_wake_time(first_tau, second_tau):
     assert times == pytest.approx(expected, abs=2e-3)
 
 
+def test_supply_current_that_follows_the_pd_edge_at_once_is_not_a_miss():
+    trace = pulse_trace(0.2e-6, 0.2e-6)
+    time = trace["time"]
+    width = 20e-9
+    trace["pd"] = (edge(time, RELEASE, SUPPLY, 0.0)
+                   + edge(time, SECOND_PULSE[0], 0.0, SUPPLY, width=width)
+                   - edge(time, SECOND_PULSE[1], 0.0, SUPPLY))
+    moving = (trace["pd"] > 1e-3 * SUPPLY) & (time > RELEASE + width) & (time < SECOND_PULSE[1])
+    trace["idd"] = np.where(moving, 5e-3, trace["idd"])
+    first, _ = wake_times(trace)
+    assert first == pytest.approx(0.2 * np.log(20), abs=2e-3)
+
+
 def test_release_not_settled_before_the_next_pulse_fails():
     first, second = wake_times(pulse_trace(1e-6, 0.2e-6))
     assert isinstance(first, MeasureError) and "release 1: not settled" in str(first)

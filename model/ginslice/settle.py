@@ -74,9 +74,12 @@ def settled_from(time, settled, what):
 def wake_times(data, window=5e-3):
     """Microseconds from each pd release until out and ref agree within the window.
 
-    Each release is judged up to the start of the next rise of pd (10% of the
-    supply), or to the end of the run, and one that does not settle in that
-    interval gives its MeasureError. Settled means |out - ref| below the
+    Each release is judged up to the start of the next rise of pd, or to the
+    end of the run, and one that does not settle in that interval gives its
+    MeasureError. The rise starts at the last sample where pd is still within
+    0.1% of the supply of its low level before it passes 10% of the supply,
+    because the pd edge moves the supply current at once through the header
+    gates. Settled means |out - ref| below the
     window, the supply current above half its active value, and out between
     0.4 V and vdd - 0.1 V.
     """
@@ -96,11 +99,22 @@ def wake_times(data, window=5e-3):
     times = []
     for number, release in enumerate(releases, start=1):
         later = rises[rises > release]
-        stop = later[0] if len(later) else time[-1]
+        stop = rise_start(time, pd, release, later[0], supply) if len(later) else time[-1]
         inside = (time >= release) & (time <= stop)
         times.append(attempt(settled_after, time[inside], settled[inside], release,
                              f"wakeup after release {number}"))
     return times
+
+
+def rise_start(time, pd, release, rise, supply):
+    """Last sample before the rise where pd is still at its low level."""
+    low = (time >= release) & (time < rise)
+    if not np.any(low):
+        raise MeasureError(f"wakeup: no sample between the release at {release:.4g} s "
+                           f"and the next rise at {rise:.4g} s")
+    floor = pd[low].min()
+    at_floor = np.flatnonzero(low & (pd <= floor + 1e-3 * supply))
+    return time[at_floor[-1]]
 
 
 def settled_mask(data, active, window):
