@@ -5,21 +5,27 @@ CONFIG  := signoff/ginslice.toml
 OUTSIDE := benches/outside.toml
 PYTHON  ?= python3
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: eye check test signoff stimulus rppdnoise leakage dark capture plots
+.PHONY: eye check test signoff stimulus rppdnoise leakage dark capture plots gds layout layoutplot
 
 # PRBS7 eye at the typical corner and its decision margin
 eye:
 	signoff sim $(CONFIG) prbs --corner tt
 
-# tests, then the whole sign-off run
-check: test signoff
+# tests, the drawn cells, then the whole sign-off run of every configuration
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when one fails, and the target fails if any did.
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # generated PRBS7 stimulus
 stimulus:
@@ -34,14 +40,33 @@ leakage:
 	signoff sim $(OUTSIDE) leakage --corner fast_hot
 	signoff sim $(OUTSIDE) leakage --corner tt
 
+# The dark runs read the slice sinks by device name, which only the schematic keeps.
 dark:
-	for corner in $(CORNERS); do signoff sim $(OUTSIDE) capture --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(OUTSIDE) capture --corner $$corner --schematic || exit 1; done
 
 capture:
 	for corner in $(CORNERS); do \
-	    signoff sim $(OUTSIDE) capture --corner $$corner --samples 30 && \
+	    signoff sim $(OUTSIDE) capture --corner $$corner --schematic --samples 30 && \
 	    $(PYTHON) benches/tabulate.py $$corner || exit 1; \
 	done
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# drawn slice and core in GDS
+gds:
+	rm -f build/layout/*.gds build/layout/*.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ginslice.tcl < /dev/null
+	test -s build/layout/ginslice_core.gds && test -s build/layout/ginslice_tia.gds
+
+# Magic's extraction, and the extracted netlists with parallel fingers merged
+# that the macro benches simulate
+layout: gds
+	signoff extract signoff/ginslice_core.toml ginslice_core ginslice_tia
+	for cell in ginslice_core ginslice_tia; do \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
+	done
+
+# picture of the drawn core
+layoutplot:
+	$(PYTHON_EXE) doc/layout_png.py

@@ -30,7 +30,7 @@ Cref    ref   0     150f
 set wr_singlescale
 set wr_vecnames
 
-tran 1n 11.6u 0 1n
+tran 1n 11.6u 0 5n
 let vout = v(out)
 let vref = v(ref)
 let idd = -i(vdd)

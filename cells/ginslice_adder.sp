@@ -14,7 +14,6 @@ XMu5    out   a5    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
 XMu6    out   a6    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
 XMu7    out   a7    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
 XMu8    out   a8    vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2   ; as XMu1
-Cw_out  out   vss   20f
 
 * load, four equal segments
 XMhdr   vddh  pd    vdd   vdd  sg13_lv_pmos w=64u l=0.13u ng=8   ; 10 mV drop at 1.1 mA

@@ -91,16 +91,17 @@ Cw_skic skick vss   2f
 * ------------------------------------------------------------------------------
 * Bias-good
 * ------------------------------------------------------------------------------
-* A two-finger copy of the K branch on 1.25 times the set resistor is compared
+* A two-finger copy of the K branch on 1.5 times the set resistor is compared
 * against a one-finger copy of the diode. Both follow gn alone, so the trip
 * point tracks the final current over corners. Every finger is 5u wide,
 * because narrower fingers run 30% below the core density at slow_cold.
 * The diode copy goes through the PMOS mirror, which is slow at low current,
-* so a restart can only delay bgood and never raise it early.
+* so a restart can only delay bgood and never raise it early. With 1.25 times
+* the set resistor one slow_cold draw in 30 never tripped.
 XMrep   repd  gn    rr1   vss  sg13_lv_nmos w=10u  l=1u   ng=2  ; K branch over 4
-XRrep1  rr1   rr2   vss        rppd w=1u l=10.5u b=0            ; 1.25 times the set resistor
+XRrep1  rr1   rr2   vss        rppd w=1u l=10.5u b=0            ; 1.5 times the set resistor
 XRrep2  rr2   rr3   vss        rppd w=1u l=10.5u b=0            ; set resistor unit
-XRrep3  rr3   vss   vss        rppd w=1u l=5.25u b=0            ; half unit for the 1.25 ratio
+XRrep3  rr3   vss   vss        rppd w=1u l=10.5u b=0            ; set resistor unit
 XMrsw   good  pdb   repd  vss  sg13_lv_nmos w=1u   l=0.13u      ; drain switch, a few mV at 4 uA
 XMcopy  copyd gn    vss   vss  sg13_lv_nmos w=5u   l=1u         ; half the diode
 XMcsw   cm    pdb   copyd vss  sg13_lv_nmos w=1u   l=0.13u      ; drain switch, a few mV at 5 uA

@@ -23,17 +23,17 @@ XClp    outlp vss              cap_cmim w=11.5u l=11.5u          ; 0.2 pF, with 
 * The NMOS mirror is cascoded, so xn sits near vsink and the PMOS mirrors see
 * close drain voltages. The narrow cascodes lift xn to the vsink level at
 * every corner; with wide ones xn sat 0.3 V low at fast_hot and gave 1.5 mV
-* of systematic offset.
+* of systematic offset, and with narrower ones xn rose near vdd in acquire.
 XM1a    xa    outlp tail  vss  sg13_lv_nmos w=120u l=2u ng=24    ; weak inversion at the lowest CM, 0.3 mV sigma
 XM1b    xb    ref   tail  vss  sg13_lv_nmos w=120u l=2u ng=24    ; matches XM1a
-XMp1a   xa    xa    vdd   vdd  sg13_lv_pmos w=16u l=2u ng=2      ; sets most of the offset, L = 2u keeps its pole near 10 MHz
-XMp1b   xb    xb    vdd   vdd  sg13_lv_pmos w=16u l=2u ng=2      ; matches XMp1a
-XMp2a   vsink xa    vdd   vdd  sg13_lv_pmos w=16u l=2u ng=2      ; matches XMp1a, out above ref raises vsink
-XMp2b   xn    xb    vdd   vdd  sg13_lv_pmos w=16u l=2u ng=2      ; matches XMp2a
-XMn3c   xn    xn    nc    vss  sg13_lv_nmos w=0.5u l=4u        ; narrow, lifts xn to the vsink level
-XMn3    nc    nc    vss   vss  sg13_lv_nmos w=12u l=4u ng=2      ; 0.3 mV sigma
-XMn4c   vsink xn    nd    vss  sg13_lv_nmos w=0.5u l=4u        ; matches XMn3c, vsink stays above 0.35 V
-XMn4    nd    nc    vss   vss  sg13_lv_nmos w=12u l=4u ng=2      ; matches XMn3
+XMp1a   xa    xa    vdd   vdd  sg13_lv_pmos w=24u l=2u ng=3      ; sets most of the offset, L = 2u keeps its pole near 10 MHz
+XMp1b   xb    xb    vdd   vdd  sg13_lv_pmos w=24u l=2u ng=3      ; matches XMp1a
+XMp2a   vsink xa    vdd   vdd  sg13_lv_pmos w=24u l=2u ng=3      ; matches XMp1a, out above ref raises vsink
+XMp2b   xn    xb    vdd   vdd  sg13_lv_pmos w=24u l=2u ng=3      ; matches XMp2a
+XMn3c   xn    xn    nc    vss  sg13_lv_nmos w=1.4u l=4u        ; narrow, lifts xn to the vsink level, still clear of vdd in acquire
+XMn3    nc    nc    vss   vss  sg13_lv_nmos w=24u l=4u ng=4      ; 0.2 mV sigma
+XMn4c   vsink xn    nd    vss  sg13_lv_nmos w=1.4u l=4u        ; matches XMn3c, vsink stays above 0.35 V
+XMn4    nd    nc    vss   vss  sg13_lv_nmos w=24u l=4u ng=4      ; matches XMn3
 
 * tail, track and acquire
 XMt     tt1   ib    vss   vss  sg13_lv_nmos w=4u  l=2u           ; 2 uA, so leakage into vsink moves the input little
@@ -44,7 +44,7 @@ XMsa2   tail  run   ta2   vss  sg13_lv_nmos w=2u  l=0.13u        ; switch, off d
 Cw_tail tail  vss   5f
 
 * integrator
-XCint   vsink vss              cap_cmim w=126.5u l=126.5u        ; 24 pF, the mirror poles leave 1 dB of peaking at fast_cold
+XCint   vsink vss              cap_cmim w=136.6u l=136.6u        ; 28 pF, the mirror poles leave 1.1 dB of peaking at fast_cold
 
 * low-pass bypass in acquire
 XMbyn   out   acq   outlp vss  sg13_lv_nmos w=2u  l=0.13u        ; with the PMOS, a few kohm across 0.45 to 0.9 V
@@ -59,9 +59,9 @@ XMp8    p8    p0    vdd   vdd  sg13_lv_pmos w=32u l=1u ng=4      ; eight times I
 XMp8s   vpre  run   p8    vdd  sg13_lv_pmos w=8u  l=0.13u        ; off after the preset
 XMs8    vpre  vpre  s8    vss  sg13_lv_nmos w=16u l=1u ng=8      ; eight slice sinks in parallel
 XRs8    s8    vss   vss        rppd w=4u l=19u b=0               ; one eighth of a sink degeneration
-XMprn   vsink preset pmid vss  sg13_lv_nmos w=1u   l=0.13u       ; near zero drain-source after the preset
-XMprm   pmid  preset vpre vss  sg13_lv_nmos w=1u   l=0.13u       ; takes the drop to vpre
-XMprp   vsink run   vpre  vdd  sg13_lv_pmos w=1u   l=0.13u       ; with the NMOS pair, charges the integrator within the preset
+XMprn   vsink preset pmid vss  sg13_lv_nmos w=4u   l=0.13u       ; near zero drain-source after the preset, wide for 28 pF
+XMprm   pmid  preset vpre vss  sg13_lv_nmos w=4u   l=0.13u       ; takes the drop to vpre
+XMprp   vsink run   vpre  vdd  sg13_lv_pmos w=2u   l=0.13u       ; with the NMOS pair, charges the integrator within the preset, leaks 2 nA at fast_hot
 XMprh   pmid  run   vs0   vss  sg13_lv_nmos w=0.5u l=0.13u       ; holds pmid at the dark level of vsink
 XMpdp   vpre  pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum pull-down
 
@@ -86,7 +86,7 @@ XMi2p   run   preset vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMO
 * The RC ends acquire at least 0.5 us after the preset with bcs passives. The
 * loop benches force acquire_rc to select a mode.
 XRacq   go    acquire_rc vss   rppd w=0.5u l=692u b=0            ; 360 kohm
-XCacq   acquire_rc vss         cap_cmim w=44.7u l=44.7u          ; 3 pF, 0.75 us at typical
+XCacq   acquire_rc vss         cap_cmim w=51.6u l=51.6u          ; 4 pF, 1 us at typical
 XMarst  acquire_rc pd  vss vss sg13_lv_nmos w=0.5u l=0.13u       ; resets the timer in power-down
 XMi3n   acq   acquire_rc vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum inverter
 XMi3p   acq   acquire_rc vdd vdd sg13_lv_pmos w=1u  l=0.13u      ; twice the NMOS for a mid-rail trip

@@ -10,11 +10,15 @@ plastic-optical-fibre transceiver, a hard macro in IHP SG13G2 on sg13_lv MOS,
 rppd resistors and cap_cmim capacitors. It reads a 14 pF, 0.42 A/W photodiode
 split into eight 1.75 pF pieces. Each piece drives its own shunt-feedback TIA
 (a slice), and a common-source adder whose input device is split into eight
-units sums the slices into ``out``. A replica slice with no photocurrent
-drives one adder unit on eight times the load and gives the dark level as
-``ref``. An offset-cancellation loop sinks the average photocurrent at the
+units sums the slices into ``out``. The slices run from one rail, which a
+regulator holds where a replica stage-1 finger draws a current set by a
+reference of 0.13 um devices, so each stage keeps its gm R over supply,
+temperature and process. A replica slice with no photocurrent drives four
+adder units on twice the load and gives the dark level as ``ref``; a servo
+sets the adder's PMOS current share so that this dark level stays at 0.62 of
+vdd. An offset-cancellation loop sinks the average photocurrent at the
 slice inputs, so that ``ref`` lies at mid-eye, and a beta-multiplier
-reference biases the macro. ``pd`` turns every block off.
+reference biases the loop. ``pd`` turns every block off.
 
 A one lies above ``ref``: photocurrent lowers each slice output, and the
 inverting adder raises ``out``.
@@ -60,26 +64,39 @@ Each block is one subcircuit in ``cells/``, as listed below.
    * - Cell
      - Content
    * - ginslice_tia
-     - three NMOS common-source stages on rppd loads, stages 2 and 3 with
-       10 kohm drain-gate shunts, 5 kohm rppd feedback, degenerated sink,
-       PMOS power-down header
+     - three NMOS common-source stages on rppd loads (390, 750 and
+       1400 ohm) from the slice rail, stages 2 and 3 with 23 kohm drain-gate
+       shunts, 5 kohm rppd feedback, 0.14 pF rail cancellation into the
+       input, degenerated sink, PMOS power-down header and pass device,
+       four 4.5 pF rail decaps
+   * - ginslice_rail
+     - rail regulator: the slice reference's current, mirrored 10.5 times
+       into two stage-1 fingers on 16 times the stage-1 load, sets the rail
+       through a folded-cascode error amplifier on the nine pass devices;
+       rail-good comparator
    * - ginslice_adder
-     - eight 7 um / 0.3 um units on a 363 ohm rppd load, PMOS share of half
-       the unit current set by eight replica units through a 100 kHz filter
+     - eight 14 um / 0.13 um units on a 450 ohm rppd load, eight PMOS share
+       devices on pbias
    * - ginslice_core
-     - eight slices and the adder
+     - eight slices on one rail and the adder (drawn)
    * - ginslice_refunit
-     - one unit on eight times the load with one eighth of the share, then a
-       20 kohm and 1.6 pF low-pass to ref
+     - four units on twice the adder load with four share devices, gate
+       RC filter, 20 kohm and 1.6 pF low-pass to ref
+   * - ginslice_share
+     - servo of the adder current share: holds the reference unit's drain
+       at 0.62 of vdd through pbias, 20 pF on pbias
    * - ginslice_loop
-     - 15 MHz low-pass on out, symmetrical OTA with a cascoded NMOS mirror,
-       5 pF integrator on vsink, vs0 diode at I0 = 0.75 of the reference,
-       preset from an eight-times vs0 copy, acquire with an eight-times tail
+     - 25 MHz low-pass on out, symmetrical OTA with a cascoded NMOS
+       mirror, 28 pF integrator on vsink, vs0 diode at I0 = 0.75 of the
+       reference, preset from an eight-times vs0 copy, acquire with a
+       four-times tail, timers started by bias-good and rail-good
    * - ginslice_bias
-     - beta multiplier on a 6.6 kohm rppd, start-up, bias-good comparator
+     - loop reference (beta multiplier on a 5.6 kohm rppd), slice
+       reference of 0.13 um devices that holds the gm of a stage-1 finger,
+       a start-up for each, bias-good from both
    * - ginslice_frontend
-     - top level: core, replica slice with a 1.75 pF cap_cmim dummy input,
-       ref unit, loop, bias
+     - top level: core, rail regulator, replica slice with a 1.75 pF
+       cap_cmim dummy input, reference unit, share servo, loop, bias
 
 4 Electrical characteristics
 ============================

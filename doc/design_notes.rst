@@ -54,37 +54,71 @@ bench). The share of each other block was not measured.
 1.3 Dark mismatch run of the capture range
 ------------------------------------------
 
-``make capture`` runs 30 fixed-seed mismatch draws (seeds 1 to 30, the kit's
-MOS mismatch sections) of the dark path. Each draw takes three operating
-points: loop closed, slice sinks on vs0 (open loop), and sinks off. The reach
-is the rise of out from the open-loop point to the sinks-off point, the most
-that the loop can raise out.
+``make capture`` runs ``signoff sim benches/outside.toml capture --schematic
+--samples 30`` at each of the five corners: 30 fixed-seed mismatch draws of
+the dark path, and benches/tabulate.py reads the printed figures. Each draw
+takes three points, each at the end of a 5 us dark start-up: loop closed,
+slice sinks on vs0 (open loop), and sinks off. The reach is the rise of out
+from the open-loop point to the sinks-off point, the most that the loop can
+raise out; the capture margin is the smallest reach over the open-loop
+offset sigma. The runs use the schematic because the figures read the slice
+sinks by device name.
 
-.. list-table:: Capture range over 30 draws (schematic)
+.. list-table:: Capture range and closed-loop offset over 30 draws (schematic)
    :header-rows: 1
 
    * - Corner
      - Open-loop offset sigma
      - Smallest reach
      - Capture margin
-     - Worst closed-loop offset
+     - Closed-loop offset mean, sigma
+     - Mean plus 3 sigma
      - Smallest sink current
    * - tt
-     - 16.4 mV
-     - 102.5 mV
-     - 6.3 sigma
-     - 4.06 mV
-     - 6.05 uA
+     - 24.5 mV
+     - 238.8 mV
+     - 9.8 sigma
+     - -0.01 mV, 0.68 mV
+     - 2.07 mV
+     - 7.59 uA
+   * - slow_hot
+     - 22.2 mV
+     - 223.5 mV
+     - 10.1 sigma
+     - 0.18 mV, 0.70 mV
+     - 2.28 mV
+     - 8.12 uA
    * - slow_cold
-     - 17.0 mV
-     - 70.7 mV
-     - 4.2 sigma
-     - 4.11 mV
-     - 2.43 uA
+     - 22.5 mV
+     - 166.0 mV
+     - 7.4 sigma
+     - -0.21 mV, 0.72 mV
+     - 2.37 mV
+     - 4.07 uA
+   * - fast_hot
+     - 23.8 mV
+     - 289.0 mV
+     - 12.1 sigma
+     - 0.38 mV, 0.71 mV
+     - 2.52 mV
+     - 13.14 uA
+   * - fast_cold
+     - 26.4 mV
+     - 250.6 mV
+     - 9.5 sigma
+     - -0.05 mV, 0.67 mV
+     - 2.06 mV
+     - 7.69 uA
 
-The 5 sigma target holds at tt and is missed at slow_cold. No draw railed the
-loop. A larger I0 at slow_cold, or more gate area in the adder and ref units,
-is left to the corner work.
+The 5 sigma capture margin holds at every corner; the worst single draw
+keeps 5.9 sigma at slow_cold. The closed-loop offset meets the 2.5 mV design
+target at four corners and misses it by 0.02 mV at fast_hot, where the
+systematic part is 0.38 mV. Three attempts were made on the OTA (section
+4.2 and 4.5): the first-cut sizes with narrow cascodes gave 4.49 mV at tt
+over 10 draws, PMOS mirrors of 16 um by 2 um and a 24 pF integrator 2.56 to
+2.70 mV at tt and slow_hot over 30 draws, and the chosen sizes 2.06 to
+2.52 mV. A larger PMOS mirror lowers sigma further but raises the loop
+peaking at fast_cold above 1.2 dB, so the miss is listed in signoff/pending.
 
 1.4 Thermal noise of rppd in .noise
 -----------------------------------
@@ -276,3 +310,143 @@ gives gm1 R1 of 3.49 at slow_cold, 4.14 at tt and 4.85 at fast_hot (an
 exploration deck of the reference feeding a stage-1 replica on its load).
 The rail's target therefore comes from a reference that holds the gm of a
 0.13 um device.
+
+4 The macro on the regulated rail
+=================================
+
+The slice on its rail, the slice reference, the share servo of the adder and
+the reworked loop were first built as separate blocks and then joined in
+ginslice_frontend. The notes below are the failures met when they were
+joined, each with its cause and fix. Figures are from ``signoff sim`` on
+exploration configurations (schematic) unless a note names another run.
+
+4.1 Rail target fed five times its current
+-------------------------------------------
+
+The first joined run gave 1254 MHz and 3.4 dB of peaking at tt, with the rail
+at 1.14 V and the pass gates at 0.14 V. Cause: the slice reference put one
+stage-1 finger's current (50 uA) into ``is``, while the regulator's target
+mirror expects 10 uA. Fix: the output device of the slice reference became
+one fortieth of its unit side (10.5 uA at tt, 10.3 uA at slow_hot, 11.1 uA at
+fast_cold).
+
+4.2 Loop peaking from the enlarged OTA
+--------------------------------------
+
+With the rail in place the macro still peaked by 3.1 dB at tt and 4.2 dB at
+fast_cold, at about 1.5 MHz, and freezing vsink took it to 0.3 dB, so the
+loop caused it. Cause: the OTA had been enlarged against mismatch (input pair
+120 um by 2 um, PMOS mirrors 16 um by 4 um, NMOS mirror 12 um by 12 um). Its
+mirror poles fell to 3 to 8 MHz, and the pair's gates slowed the 20 kohm
+input low-pass. The loop's phase keeps falling above its 0.75 MHz crossover,
+and the high-pass response peaks at twice the crossover even with 65 deg of
+margin. Fix, after the variants below (tt, 10 draws each for sigma): the
+low-pass resistor cut to 5 kohm, the mirrors kept at L = 2 um for the PMOS
+and 4 um for the NMOS, and the integrator raised from 12 to 28 pF.
+
+.. list-table:: OTA variants, peaking at fast_cold and closed-loop offset sigma at tt
+   :header-rows: 1
+
+   * - Variant
+     - Peaking (dB)
+     - Offset sigma (mV)
+   * - enlarged OTA, 12 pF
+     - 4.2
+     - 0.25
+   * - first-cut OTA sizes with 0.5 um cascodes, 12 pF
+     - 1.09
+     - 1.36
+   * - enlarged pair, PMOS 16 um by 2 um, NMOS 12 um by 4 um, 12 pF
+     - 1.63
+     - 0.32
+   * - as above, PMOS 8 um by 2 um
+     - 1.38
+     - 0.93
+   * - as above, 24 pF
+     - 1.02
+     - 0.78 (30 draws)
+   * - PMOS 24 um by 2 um, NMOS 24 um by 4 um, 28 pF (chosen)
+     - 1.07
+     - 0.69 (30 draws)
+
+Ten draws estimate sigma within about 25%, so only the 30-draw figures were
+used for the choice.
+
+4.3 Wake-up before the rail was up
+----------------------------------
+
+At slow_cold out was still 120 mV above ref 2.5 us after release. Cause: the
+preset and acquire timers started from bias-good, which rises before the
+rail, so acquire ended while the slices were still settling. Fix: a rail-good
+comparator in ginslice_rail (a 4:1 pair that trips with the rail 40 to 70 mV
+under its target), and the loop timers start only with bias-good and
+rail-good both high. The wake-up at slow_cold fell to 1.34 us.
+
+4.4 Wake-up measure cut short by the pd edge
+--------------------------------------------
+
+The wake-up bench reported every release after the first as not settled,
+although out sat within 0.1 mV of ref before the next pulse. Cause: a release
+was judged up to the point where pd passes 10% of the supply on its next
+rise, but the 1 ns pd edge moves the supply current at once through the
+header gates, so the last samples looked asleep. Fix: a release is judged up
+to the last sample where pd is still at its low level; a test with a slow pd
+edge covers it.
+
+4.5 Preset and acquire with the larger integrator
+-------------------------------------------------
+
+With 28 pF the wake-up at slow_hot grew to 2.03 us and one slow_cold draw in
+ten to 2.42 us. Causes: the preset switches, two 1 um NMOS devices in series
+and a 1 um PMOS, left vsink at 0.38 V against 0.57 V when the preset ended;
+and with 0.5 um cascodes in the NMOS mirror, xn rose near vdd with the
+acquire tail, so acquire settled 20 mV off and track had to finish the job.
+Fixes: preset NMOS devices 4 um and PMOS 2 um, cascodes 1.4 um by 4 um, and
+the acquire timer from 3 to 4 pF. The wake-up at slow_hot fell to 0.89 us,
+and the systematic closed-loop offset stays within 0.4 mV at the five
+corners (0.40 mV at fast_hot, 0.25 mV at slow_cold).
+
+4.6 Dark operating point without a solution
+-------------------------------------------
+
+Two of 30 slow_cold draws of the capture run gave no operating point with
+the loop closed, and one gave a false one at -17.7 mV. With the loop opened,
+the OTA output rails and the solution is lost in some draws too. Fixes in
+the bench: with the loop opened, vsink is parked on a copy of vs0 through
+1 kohm; with it closed, the operating point is the end of a 5 us dark
+start-up from all nodes at zero. The stability benches had a similar
+failure: an ideal integrator on the share gate in their adder-unit load left
+that node without a DC path, and a 1 Gohm resistor now gives it one.
+
+4.7 Bias-good that never tripped
+--------------------------------
+
+One slow_cold draw of the capture run (seed 21) settled at -17.7 mV, with
+the loop still in its preset: the loop reference's bias-good comparator sat
+at 0.37 V, so bias-good never rose. Its two-finger copy of the K branch ran
+on 1.25 times the set resistor, and at slow_cold the copy and the diode
+current were within mismatch of each other. Fix: 1.5 times the set
+resistor; over the same 30 draws the comparator output is at least 0.80 V.
+The wakeup_mismatch row draws seeds 1 to 10 and did not see it.
+
+4.8 Extracted core too slow to simulate
+---------------------------------------
+
+Magic extracts each finger as a device, so the drawn core held 1,324 MOS
+instances against 83 in the schematic, and one wake-up run of the macro took
+19 minutes. layout/merge_fingers.py merges the fingers that share all four
+nets, model and length, adding widths, finger counts and junction areas, and
+keeps every extracted capacitor; signoff simulates that netlist through the
+``extracted`` key of the two drawn cells in signoff/ginslice.toml. At tt
+the macro bandwidth is 597.8 MHz with it and 600.3 MHz with Magic's netlist.
+The two differ in the slice's phase margin: in the kit's PSP model sixteen
+one-finger 5 um devices carry 47% more gate-drain capacitance than one
+sixteen-finger 80 um device (fast_cold, 1 GHz, an exploration deck of the
+two), and the stage-1 Miller capacitance is where it shows. The drawn
+devices are multi-finger devices with shared drains, as the merged netlist
+and the schematic model them. At fast_cold the slice phase margin is
+60.0 deg with the merged netlist and 52.2 deg with Magic's;
+signoff/ginslice_tia.toml keeps Magic's netlist, so the slice's own row is
+held on the more pessimistic of the two. The wake-up
+bench's largest time step went from 1 to 5 ns, which moved the wake-up at
+slow_hot by 3 ns and halved its run time.

@@ -232,7 +232,90 @@ reference (stage 1 draws 84 times), and that the current budget of the
 regulator and the adder servo was not given. The notes and
 doc/corner_bias.rst were corrected.
 
-3 Runs
+3 Review of the first cut and of the plan change
+================================================
+
+The first cut was reviewed from its netlists, waveforms and single bench
+runs (Q1 to Q8), and the first draft of the plan's bias change by hand
+calculation (P1 to P5). The table gives each finding with the run that now
+covers it and its result. "Main run" is ``signoff run
+signoff/ginslice.toml``, with the drawn slice and core extracted; the
+crossing and mismatch runs are ``signoff sim`` on benches/outside.toml
+(section 5 of doc/design_notes.rst).
+
+.. list-table:: Findings on the first cut and the plan change
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - Q1
+     - Gain and bandwidth follow supply and temperature; ff, 125 C, 1.08 V
+       missed R_T and bandwidth.
+     - Regulated slice rail set by a reference that holds the gm of a
+       0.13 um device; share servo on the adder.
+     - Main run at five corners, crossings, rows at fast_hot with
+       vdd = 1.08: RESULT_Q1
+   * - Q2
+     - R_T at fast_hot 66.06 dBohm against 66 on the schematic.
+     - 67 dBohm on the schematic at every corner and crossing.
+     - Main run, extracted core: RESULT_Q2
+   * - Q3
+     - The adder's bypass timer had no reset, so a short pd pulse broke the
+       wake-up.
+     - Timer and filter removed with the share servo; every loop timer is
+       reset in power-down and starts from bias-good and rail-good.
+     - wakeup row, worst of a long power-down and pulses of 0.3, 0.5 and
+       0.7 us: RESULT_Q3
+   * - Q4
+     - A 10 us supply ramp with pd low left the loop unsettled.
+     - Timers held until both references and the rail are good.
+     - benches/poweron.sp at tt and slow_cold: RESULT_Q4
+   * - Q5
+     - Closed-loop offset 5.7 mV at mean plus 3 sigma at fast_hot.
+     - Narrow NMOS mirror cascodes level xn with vsink, larger OTA mirrors,
+       28 pF integrator, preset switches at zero drain-source voltage.
+     - ``make capture`` (30 draws at five corners) and wakeup_mismatch at
+       three corners: RESULT_Q5
+   * - Q6
+     - Planted faults listed as tool faults.
+     - Range checks printed as figures with rows of the project.
+     - The faults check of the main run: RESULT_Q6
+   * - Q7
+     - A home-made runner beside the sign-off tool.
+     - Outside runs through ``signoff sim`` on benches/outside.toml; a
+       short script only tabulates.
+     - ``make capture`` and the crossing runs: RESULT_Q7
+   * - Q8
+     - Single-device headers leak 12.7 uA at fast_hot.
+     - Header lengths 0.26 um, stacked pull-downs, drain switches on the
+       long-L stacks of the new blocks.
+     - pdcur at fast_hot: RESULT_Q8
+   * - P1
+     - A stage-1 source raises the loop gain and lowers the d1 pole.
+     - No stage-1 source: the rail sets the stage currents; R_F kept.
+     - stb at five corners and the crossings: RESULT_P1
+   * - P2
+     - Noise of a stage-1 source at the fastest corner.
+     - No source; bandwidth spread kept within 1.8.
+     - noise at five corners: RESULT_P2
+   * - P3
+     - out's dark level follows I_ref R.
+     - Only gm comes from the reference; the share servo holds the
+       reference unit's drain at 0.62 of vdd.
+     - ``make dark`` levels: RESULT_P3
+   * - P4
+     - A degenerated adder unit has no room under its gate.
+     - Undegenerated 14 um / 0.13 um units on 450 ohm.
+     - ac at five corners: RESULT_P4
+   * - P5
+     - Ratio-set gains of stages 2 and 3 do not fit 1.08 V.
+     - gm R gains of all three stages held by the rail.
+     - stb and ac at five corners and the crossings: RESULT_P5
+
+4 Runs
 ======
 
 The runs named above are listed below. The first is part of CI; the others are

@@ -10,13 +10,19 @@ level as the decision threshold `ref`, an offset-cancellation loop centres
 Circuits are hand-written SPICE on sg13_lv MOS, rppd and cap_cmim.
 
 ```
-piece k 1.75 pF -> in_k -+- slice k (3 CS stages, rppd R_F) -- s_k -> adder unit k -+-> out
-(k = 1 .. 8)             +- sink k <- vsink                                         |
-1.75 pF cap_cmim -> in_r -- replica slice -- s_r -> ref unit (8 x load, RC) ------------> ref
-                            sink r <- vs0
+piece k 1.75 pF -> in_k -+- slice k (3 CS stages on the rail) -- s_k -> adder unit k -+-> out
+(k = 1 .. 8)             +- sink k <- vsink                                          |  share <- pbias
+1.75 pF cap_cmim -> in_r -- replica slice -- s_r -> ref unit (4 units, 2 x load) -+-> ref
+                            sink r <- vs0                                          +-> share servo -> pbias
+rail regulator (replica stage-1 finger, error amplifier, 9 pass devices) -> rail, rail-good
 out, ref -> loop (low-pass, symmetrical OTA, integrator, preset, acquire) -> vsink, vs0
-bias (beta multiplier, start-up, bias-good) -> loop;   pd -> every block
+bias (loop reference, slice reference, start-ups, bias-good) -> loop, servo, rail;   pd -> every block
 ```
+
+ginslice_tia and ginslice_core are drawn in Magic (layout/ginslice.tcl,
+`make layout` writes the GDS into build/layout) and every macro bench
+simulates them extracted; the other blocks are simulated from their
+schematics. doc/core_layout.png shows the drawn core.
 
 ## Results
 
@@ -58,12 +64,14 @@ Two commands do everything on a fresh machine with the tool image:
 | Command | Action |
 |---|---|
 | `make eye` | the PRBS7 eye at the typical corner and its decision margin |
-| `make check` | the pytest tests, then `signoff run signoff/ginslice.toml` |
+| `make check` | the pytest tests, the drawn cells (`make layout`), then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs numpy, scipy and pytest with pip and runs `make check`.
-The make targets `leakage`, `rppdnoise`, `dark` and `capture` run the decks
-kept outside the sign-off (doc/design_notes.rst), and `plots` redraws the
-datasheet plots from the last sign-off run (it imports matplotlib).
+`.ci/run` installs numpy, scipy, pytest and klayout with pip and runs
+`make check`. The make targets `leakage`, `rppdnoise`, `dark` and `capture`
+run decks kept outside the sign-off on benches/outside.toml, which also holds
+the crossing corners (doc/design_notes.rst); `plots` redraws the datasheet
+plots and `layoutplot` the core picture, and `doc/figures.py` writes the
+datasheet's table of the rows, each from the last sign-off run.
 
 ## Files
 
@@ -72,6 +80,7 @@ datasheet plots from the last sign-off run (it imports matplotlib).
 | cells/ | one subcircuit a file |
 | benches/ | ngspice decks, the photodiode model, the PRBS7 stimulus and its generator |
 | model/ | measurement code of the benches |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations of the macro, the drawn slice and the drawn core, locked limits, pending list |
+| layout/ | Magic script that draws the slice and the core |
 | tests/ | pytest tests, planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, plots |
