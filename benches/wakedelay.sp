@@ -36,6 +36,10 @@ Cw_pb   pbias vss   30f
 Cout    out   0     150f
 Cref    ref   0     150f
 
+* Settling to a 5 mV window needs no tighter tolerance than this, and the
+* extracted core runs in half the time with it.
+.option reltol=1e-3
+
 .save v(out) v(ref) i(vdd) v(pd) v(vdd)
 .control
 set wr_singlescale

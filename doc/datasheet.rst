@@ -101,132 +101,48 @@ Each block is one subcircuit in ``cells/``, as listed below.
 4 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run signoff/ginslice.toml`` on the
-schematic, with the photodiode bench model, 150 fF on out and ref and the
-estimated wire loads. No layout has been drawn or extracted yet. The ac
-figures are the worst of 0, 42 and 100 uA average photocurrent; the other
-benches run at 42 uA (-10 dBm) except wakeup and pdcur, which are dark.
+The table below is written by doc/figures.py from the values of
+``signoff run signoff/ginslice.toml``, in which the drawn slice and core
+are simulated from their extracted netlists (parallel fingers merged, every
+extracted capacitor kept) and the other blocks from their schematics. Each
+figure is marked (x) where its run held the extracted cells. The photodiode
+is the bench model, out and ref carry 150 fF. The ac figures are the worst
+of 0, 42 and 100 uA average photocurrent; the other benches run at 42 uA
+(-10 dBm) except wakeup and pdcur, which are dark.
 
-.. list-table:: Figures at the five corners (schematic)
-   :header-rows: 1
+.. include:: figures.rst
 
-   * - Figure
-     - Limit
-     - tt
-     - slow_hot
-     - slow_cold
-     - fast_hot
-     - fast_cold
-   * - Transimpedance (dBohm)
-     - >= 66
-     - 68.7
-     - 66.9
-     - 70.1
-     - 66.1
-     - 69.5
-   * - Low cut-off (MHz)
-     - <= 1
-     - 0.49
-     - 0.27
-     - 0.30
-     - 0.56
-     - 0.83
-   * - Bandwidth (MHz)
-     - >= 400
-     - 643
-     - 290 (miss)
-     - 508
-     - 618
-     - 1133
-   * - Peaking (dB)
-     - <= 1.5
-     - 0.76
-     - 0.51
-     - 0.63
-     - 0.67
-     - 1.07
-   * - Input noise, 1 MHz to 1 GHz (uA)
-     - <= 1.0
-     - 0.59
-     - 0.50
-     - 0.48
-     - 0.66
-     - 0.61
-   * - Wake-up, dark (us)
-     - <= 2
-     - 1.07
-     - 1.38
-     - 0.52
-     - 1.07
-     - 0.85
-   * - Power-down current (uA)
-     - <= 20
-     - 0.04
-     - 0.48
-     - 0.0001
-     - 12.7
-     - 0.01
-   * - Supply current (mA)
-     - <= 24 at tt
-     - 17.4
-     - 12.5
-     - 11.9
-     - 23.8
-     - 23.8
-   * - PRBS7 decision margin (mV)
-     - >= 20
-     - 84.8
-     - 30.6
-     - 84.4
-     - 59.4
-     - 99.4
-   * - Slice phase margin (deg)
-     - >= 50
-     - 71.3
-     - 81.4
-     - 73.4
-     - 73.8
-     - 61.4
-   * - Offset loop phase margin (deg)
-     - >= 45
-     - 77.5
-     - 83.6
-     - 75.6
-     - 79.6
-     - 70.8
-   * - Reference start-up (ns)
-     - <= 500
-     - 61
-     - 102
-     - 90
-     - 83
-     - 61
-   * - Reference current (uA)
-     - 5 to 20
-     - 10.2
-     - 11.4
-     - 6.09
-     - 17.2
-     - 9.76
+The input noise is an estimate from .noise. The drawn slice alone, with
+Magic's netlist as extracted (one device a finger), keeps 57.2 deg of phase
+margin at tt and 52.2 deg at fast_cold, and the drawn core alone 625 MHz at
+tt and 486 MHz at slow_hot (``signoff run signoff/ginslice_tia.toml`` and
+``signoff/ginslice_core.toml``). The crossings of the ranges and the
+mismatch runs are in doc/design_notes.rst. The sensitivity is a model
+figure, and the model is not built yet.
 
-The input noise is an estimate from .noise. Over ten fixed-seed mismatch
-draws at tt, wake-up stays within 0.20 to 1.17 us (same run). The
-sensitivity is a model figure, and the model is not built yet.
+Power-up: with pd held low while vdd ramps over 10 us, dark, out settles
+within 5 mV of ref 0.18 us after the end of the ramp at tt and 1.88 us at
+slow_cold (``signoff sim benches/outside.toml poweron``, drawn core
+extracted), since the loop timers wait for both references and the rail.
+pd need not be held high during the ramp.
 
 5 Curves
 ========
 
-The transimpedance at 42 uA and the PRBS7 eye at tt are shown below, both
-from the same run on the schematic (``make plots`` draws them from its data
-files).
+The transimpedance at 42 uA at the five corners and the PRBS7 eye at tt are
+shown below, both from the same sign-off run with the drawn slice and core
+extracted (``make plots`` draws them from its data files), and then the drawn
+core (``make layoutplot``).
 
 .. image:: transimpedance.png
 
 .. image:: eye.png
 
+.. image:: core_layout.png
+
 6 Open items
 ============
 
-The slow_hot bandwidth misses its limit, and the model, the layout and its
-configuration of kind analog are not built. signoff/pending lists each open
-item with its figure and reason.
+The model and its rows (sensitivity, model bandwidth) are not built, and the
+dark out-ref offset misses its 2.5 mV design target at fast_hot by 0.02 mV.
+signoff/pending lists each open item with its figure and reason.

@@ -448,5 +448,87 @@ and the schematic model them. At fast_cold the slice phase margin is
 60.0 deg with the merged netlist and 52.2 deg with Magic's;
 signoff/ginslice_tia.toml keeps Magic's netlist, so the slice's own row is
 held on the more pessimistic of the two. The wake-up
-bench's largest time step went from 1 to 5 ns, which moved the wake-up at
-slow_hot by 3 ns and halved its run time.
+bench's largest time step went from 1 to 5 ns and its relative tolerance
+from 1e-4 to 1e-3, which moved the wake-up at slow_cold by 3 ns and cut its
+run time by more than half. With a 10 ns largest step one tt draw stopped on
+a time step too small at a pd release, and 5 ns was kept.
+
+5 Crossings of the ranges
+=========================
+
+Each block's shortest bench ran once at the crossings, with ``signoff sim
+benches/outside.toml BENCH --corner C``: slow_cold_high (ss, -40 C, 1.32 V,
+wcs passives), fast_hot_low (ff, 125 C, 1.08 V, bcs passives), and passives
+against transistors, slow_hot_bcs (ss devices, bcs passives, 125 C,
+1.08 V) and fast_cold_wcs (ff devices, wcs passives, -40 C, 1.32 V). The
+drawn slice and core are simulated extracted, with their fingers merged
+(section 4.8). Since ac holds at every crossing, prbs was not run there.
+
+.. list-table:: Crossings (extracted slice and core, other blocks schematic)
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - ac: R_T (dBohm)
+     - 73.8
+     - 70.2
+     - 70.1
+     - 73.9
+   * - ac: bandwidth (MHz)
+     - 608.7
+     - 563.6
+     - 500.9
+     - 627.8
+   * - ac: peaking (dB)
+     - 0.79
+     - 0.64
+     - 0.61
+     - 0.91
+   * - ac: low cut-off (MHz)
+     - 0.32
+     - 0.29
+     - 0.27
+     - 0.38
+   * - stb: slice phase margin (deg)
+     - 61.2
+     - 65.7
+     - 69.6
+     - 61.3
+   * - loopstb: loop phase margin (deg)
+     - 80.0
+     - 81.7
+     - 82.6
+     - 78.7
+   * - loopstb: loop gain at 1 kHz (dB)
+     - 50.3
+     - 46.8
+     - 47.5
+     - 51.9
+   * - startup: start-up (ns)
+     - 91.8
+     - 137.7
+     - 137.1
+     - 85.2
+   * - startup: reference current (uA)
+     - 7.67
+     - 15.9
+     - 15.4
+     - 7.99
+   * - regstb: rail regulator phase margin (deg)
+     - 102.4
+     - 108.6
+     - 105.3
+     - 99.7
+   * - servostb: share servo phase margin (deg)
+     - 78.8
+     - 82.0
+     - 84.1
+     - 76.1
+
+Every crossing meets every row with margin. The supply crossing of the first
+cut, ff at 125 C and 1.08 V, is kept as the rows transimpedance_low_supply,
+bandwidth_low_supply and function_low_supply of signoff/ginslice.toml
+(fast_hot with vdd = 1.08).

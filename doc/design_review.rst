@@ -166,7 +166,9 @@ that run is made.
      - The core's NMOS drains are held at equal voltage (cascode or
        matched drains); the current must stay within 3% over the supply.
      - Slice reference bench at tt, slow_cold and fast_hot at 1.08 and
-       1.32 V; slice bench at tt at both supplies.
+       1.32 V: the reference current rises 2.4, 2.6 and 3.1% from 1.08 to
+       1.32 V, fast_hot 0.1% over the 3% aim; gm1 R1 of the test finger
+       stays at 1.29 to 1.34 over the corners and supplies.
    * - B2
      - A second self-biased core with no start-up of its own can rest at
        zero: vg stays at vdd, every pass device is off and the macro never
@@ -176,7 +178,9 @@ that run is made.
      - The slice reference gets its own start-up, released by its own
        current sense; bias-good waits for both currents; the startup
        bench prints the figures of both.
-     - startup at five corners and the crossings with both currents.
+     - startup at five corners and the crossings with both currents:
+       start-up 72 to 138 ns, slice reference 7.8 to 14.9 uA, start-up
+       device shares under 0.25%.
    * - B3
      - The replica's current comparison (one 5 um finger against its copy)
        is common to all nine slices: 4.95% sigma of stage-1 current and
@@ -187,7 +191,9 @@ that run is made.
        sixteen times the stage-1 load and holds the rail equal to that node
        with a long-L error amplifier, so only the replica's threshold
        mismatch remains (about 1% sigma).
-     - slice and stb with ``--samples`` at tt, slow_cold and fast_hot.
+     - slice and stb with ``--samples 10`` at tt, slow_cold and fast_hot:
+       slice bandwidth sigma 4.9, 6.1 and 3.6%, lowest phase margin 63.5,
+       63.5 and 62.2 deg.
    * - B4
      - The loop is unchanged, so the closed-loop offset at fast_hot stays at
        1.62 mV mean and 1.37 mV sigma (5.7 mV at mean plus 3 sigma) against
@@ -196,8 +202,11 @@ that run is made.
      - Preset switches held at zero drain-source voltage after the preset,
        the pd pull-down on vsink stacked, the track tail and the integrator
        doubled together, the OTA pair and mirrors made larger.
-     - ``make capture`` at five corners with mean and sigma of the offset;
-       wakeup_mismatch at tt, slow_cold and fast_hot.
+     - ``make capture`` at five corners: sigma 0.67 to 0.72 mV, mean plus
+       3 sigma 2.06 to 2.52 mV (fast_hot 0.02 mV over the target, listed
+       in signoff/pending); wakeup_mismatch at tt, slow_cold and fast_hot
+       met. The loop OTA was reworked again (doc/design_notes.rst,
+       section 4).
    * - B5
      - A stability bench with one slice probed reads 5 degrees more margin
        than with all eight probed, and the regulator and the share servo,
@@ -207,7 +216,8 @@ that run is made.
        and the replica present; the regulator and the servo get loop-gain
        benches and rows of the project.
      - stb, regulator and servo loop gain at five corners and the
-       crossings.
+       crossings, rows rail_regulator_margin and share_servo_margin: the
+       regulator keeps 98 to 111 deg and the servo 74 to 84 deg.
    * - B6
      - At slow_hot with bcs passives the rail must reach about 0.98 V; the
        header and pass device leave too little drop, the target sink leaves
@@ -215,7 +225,8 @@ that run is made.
      - moderate
      - Header and pass device widened, wiring drop counted.
      - Slice levels, regulator loop gain and slice bench at slow_hot_bcs
-       and at ff, 125 C, 1.08 V.
+       and at ff, 125 C, 1.08 V: rail 0.917 and 0.872 V in regulation,
+       slice 650 and 700 MHz, regulator 105 and 109 deg.
    * - B7
      - 163 pF of rail decoupling is 2 to 3.5 times a slice's area, so the
        slice pitch and the slice-to-unit wires grow beyond the 15 fF wire
@@ -223,8 +234,9 @@ that run is made.
      - moderate
      - The core is floorplanned with the decoupling before the wire loads
        are fixed; the extracted core carries them.
-     - Extracted core bandwidth (corebw) and ac of the macro with the drawn
-       core.
+     - Extracted core bandwidth (corebw): 625 MHz at tt and 486 MHz at
+       slow_hot; the macro ac with the drawn core: 451 to 761 MHz (main
+       run). The decaps sit in a row of their own beside each slice.
 
 The reviewer also noted that the spread figures in section 3.1 of the design
 notes leave out slow_cold, that one replica finger draws 5.25 times the
@@ -257,69 +269,69 @@ crossing and mismatch runs are ``signoff sim`` on benches/outside.toml
      - Regulated slice rail set by a reference that holds the gm of a
        0.13 um device; share servo on the adder.
      - Main run at five corners, crossings, rows at fast_hot with
-       vdd = 1.08: RESULT_Q1
+       vdd = 1.08: R_T, bandwidth and peaking hold at every corner and crossing, bandwidth 451 to 761 MHz (1.69 to 1, main run) and 501 to 628 MHz at the crossings; the slice alone spreads 577 to 1020 MHz.
    * - Q2
      - R_T at fast_hot 66.06 dBohm against 66 on the schematic.
      - 67 dBohm on the schematic at every corner and crossing.
-     - Main run, extracted core: RESULT_Q2
+     - Main run, extracted core: R_T at least 70.1 dBohm at every corner and crossing.
    * - Q3
      - The adder's bypass timer had no reset, so a short pd pulse broke the
        wake-up.
      - Timer and filter removed with the share servo; every loop timer is
        reset in power-down and starts from bias-good and rail-good.
      - wakeup row, worst of a long power-down and pulses of 0.3, 0.5 and
-       0.7 us: RESULT_Q3
+       0.7 us: met at five corners, worst 1.51 us at slow_cold (main run).
    * - Q4
      - A 10 us supply ramp with pd low left the loop unsettled.
      - Timers held until both references and the rail are good.
-     - benches/poweron.sp at tt and slow_cold: RESULT_Q4
+     - benches/poweron.sp at tt and slow_cold: out within 5 mV of ref 0.18 us after the ramp at tt and 1.88 us at slow_cold; the timers wait for both references and the rail.
    * - Q5
      - Closed-loop offset 5.7 mV at mean plus 3 sigma at fast_hot.
      - Narrow NMOS mirror cascodes level xn with vsink, larger OTA mirrors,
        28 pF integrator, preset switches at zero drain-source voltage.
      - ``make capture`` (30 draws at five corners) and wakeup_mismatch at
-       three corners: RESULT_Q5
+       three corners: mean plus 3 sigma 2.06 to 2.37 mV at four corners and 2.52 mV at fast_hot (listed in signoff/pending), capture margin 7.4 to 12.1 sigma; wakeup_mismatch met at three corners, and with the bias released 0.5 us late 1.19 to 1.48 us over 10 draws at tt.
    * - Q6
      - Planted faults listed as tool faults.
      - Range checks printed as figures with rows of the project.
-     - The faults check of the main run: RESULT_Q6
+     - The faults check of the main run: the three planted circuit faults are caught by loop_high_pass, loop_gain_low and reference_current (and function_tt); the tool: rows are gone from signoff/pending.
    * - Q7
      - A home-made runner beside the sign-off tool.
      - Outside runs through ``signoff sim`` on benches/outside.toml; a
        short script only tabulates.
-     - ``make capture`` and the crossing runs: RESULT_Q7
+     - ``make capture`` and the crossing runs: benches/outside.py removed; both run through signoff sim, and benches/tabulate.py reads the printed figures.
    * - Q8
      - Single-device headers leak 12.7 uA at fast_hot.
      - Header lengths 0.26 um, stacked pull-downs, drain switches on the
        long-L stacks of the new blocks.
-     - pdcur at fast_hot: RESULT_Q8
+     - pdcur at fast_hot: 8.96 uA at fast_hot (main run).
    * - P1
      - A stage-1 source raises the loop gain and lowers the d1 pole.
      - No stage-1 source: the rail sets the stage currents; R_F kept.
-     - stb at five corners and the crossings: RESULT_P1
+     - stb at five corners and the crossings: slice phase margin 60.0 to 69.1 deg at five corners (main run), 61.2 deg at worst at the crossings, 62.2 deg at worst over ten draws at tt, slow_cold and fast_hot.
    * - P2
      - Noise of a stage-1 source at the fastest corner.
      - No source; bandwidth spread kept within 1.8.
-     - noise at five corners: RESULT_P2
+     - noise at five corners: 0.49 to 0.69 uA at five corners (main run), bandwidth spread within 1.8.
    * - P3
      - out's dark level follows I_ref R.
      - Only gm comes from the reference; the share servo holds the
        reference unit's drain at 0.62 of vdd.
-     - ``make dark`` levels: RESULT_P3
+     - ``make dark`` levels: dark out 0.66 to 0.83 V and ref within 0.4 mV of it at the five corners (make capture, closed loop).
    * - P4
      - A degenerated adder unit has no room under its gate.
      - Undegenerated 14 um / 0.13 um units on 450 ohm.
-     - ac at five corners: RESULT_P4
+     - ac at five corners: R_T and bandwidth met at five corners (main run).
    * - P5
      - Ratio-set gains of stages 2 and 3 do not fit 1.08 V.
      - gm R gains of all three stages held by the rail.
-     - stb and ac at five corners and the crossings: RESULT_P5
+     - stb and ac at five corners and the crossings: stb and ac met at five corners and the crossings.
 
 4 Runs
 ======
 
-The runs named above are listed below. The first is part of CI; the others are
-make targets kept outside it.
+The runs named above are listed below. The first three are part of CI; the
+others are kept outside it.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -328,13 +340,24 @@ make targets kept outside it.
    * - Run
      - Content
    * - ``signoff run signoff/ginslice.toml``
-     - every bench at five corners on the schematic, ten mismatch draws of
-       wakeup at tt, the planted faults
+     - every bench at five corners with the drawn slice and core extracted,
+       ten mismatch draws of wakeup at tt, slow_cold and fast_hot, the
+       supply crossing rows, the planted faults
+   * - ``signoff run signoff/ginslice_tia.toml``
+     - DRC, LVS and extraction of the drawn slice, its phase margin at tt
+       and fast_cold
+   * - ``signoff run signoff/ginslice_core.toml``
+     - DRC, LVS and extraction of the drawn core, its bandwidth at tt and
+       slow_hot, the planted layout fault
    * - ``make leakage``
      - off current of single sg13_lv devices at fast_hot and tt
    * - ``make rppdnoise``
      - thermal noise of one rppd resistor in .noise against 4kTR
    * - ``make dark``
-     - dark closed-loop operating point at five corners
+     - dark operating point at five corners
    * - ``make capture``
-     - 30 fixed-seed mismatch draws of the dark path at tt and slow_cold
+     - 30 fixed-seed mismatch draws of the dark path at five corners
+   * - ``signoff sim benches/outside.toml BENCH --corner C``
+     - the crossings, the slice reference over supply (``--at``), the
+       slice and stb over ten draws (``--samples``), the power-on, the
+       wake-up with the bias released 0.5 us late

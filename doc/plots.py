@@ -33,7 +33,7 @@ def transimpedance():
     axes.set_ylim(40, 75)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dBohm)")
-    axes.set_title("Total photocurrent to out, 42 uA average, schematic")
+    axes.set_title("Total photocurrent to out, 42 uA average, drawn slice and core extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower center")
     figure.tight_layout()

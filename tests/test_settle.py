@@ -157,7 +157,7 @@ def test_supply_current_that_follows_the_pd_edge_at_once_is_not_a_miss():
     trace["pd"] = (edge(time, RELEASE, SUPPLY, 0.0)
                    + edge(time, SECOND_PULSE[0], 0.0, SUPPLY, width=width)
                    - edge(time, SECOND_PULSE[1], 0.0, SUPPLY))
-    moving = (trace["pd"] > 1e-3 * SUPPLY) & (time > RELEASE + width) & (time < SECOND_PULSE[1])
+    moving = (trace["pd"] > 1e-5 * SUPPLY) & (time > RELEASE + width) & (time < SECOND_PULSE[1])
     trace["idd"] = np.where(moving, 5e-3, trace["idd"])
     first, _ = wake_times(trace)
     assert first == pytest.approx(0.2 * np.log(20), abs=2e-3)

@@ -77,7 +77,7 @@ def wake_times(data, window=5e-3):
     Each release is judged up to the start of the next rise of pd, or to the
     end of the run, and one that does not settle in that interval gives its
     MeasureError. The rise starts at the last sample where pd is still within
-    0.1% of the supply of its low level before it passes 10% of the supply,
+    0.001% of the supply of its low level before it passes 10% of the supply,
     because the pd edge moves the supply current at once through the header
     gates. Settled means |out - ref| below the
     window, the supply current above half its active value, and out between
@@ -113,7 +113,7 @@ def rise_start(time, pd, release, rise, supply):
         raise MeasureError(f"wakeup: no sample between the release at {release:.4g} s "
                            f"and the next rise at {rise:.4g} s")
     floor = pd[low].min()
-    at_floor = np.flatnonzero(low & (pd <= floor + 1e-3 * supply))
+    at_floor = np.flatnonzero(low & (pd <= floor + 1e-5 * supply))
     return time[at_floor[-1]]
 
 

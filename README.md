@@ -26,28 +26,33 @@ schematics. doc/core_layout.png shows the drawn core.
 
 ## Results
 
-The table gives the typical figure and the worst corner of each row of the
-specification. Every figure comes from the schematic in
-`signoff run signoff/ginslice.toml` (five corners of 1.08 to 1.32 V and
--40 to 125 C). No figure comes from an extracted layout or from the model
-yet. doc/datasheet.rst has all five corners.
+The table gives the typical figure and the worst corner of each row. Every
+figure comes from `signoff run signoff/ginslice.toml` (five corners of 1.08
+to 1.32 V and -40 to 125 C), in which the drawn slice and core are simulated
+from their extracted netlists and the other blocks from their schematics;
+the start-up rows involve only the bias, a schematic. No figure comes from
+the model yet. doc/datasheet.rst has all five corners, and
+doc/design_notes.rst the crossings of the ranges and the mismatch runs.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Transimpedance | at least 66 dBohm | 68.7 dBohm | 66.1 dBohm, fast_hot |
-| Low cut-off | at most 1 MHz | 0.49 MHz | 0.83 MHz, fast_cold |
-| -3 dB bandwidth | at least 400 MHz | 643 MHz | 290 MHz, slow_hot (missed) |
-| Peaking | at most 1.5 dB | 0.76 dB | 1.07 dB, fast_cold |
-| Input noise, 1 MHz to 1 GHz (.noise estimate) | at most 1.0 uA | 0.59 uA | 0.66 uA, fast_hot |
-| Wake-up, dark | at most 2 us | 1.07 us | 1.38 us, slow_hot |
-| Wake-up, 10 mismatch draws at tt | at most 2 us | | 1.17 us |
-| Power-down current | at most 20 uA | 0.04 uA | 12.7 uA, fast_hot |
-| Active current at tt | at most 24 mA | 17.4 mA | |
-| PRBS7 decision margin | at least 20 mV | 84.8 mV | 30.6 mV, slow_hot |
-| Slice phase margin | at least 50 deg | 71.3 deg | 61.4 deg, fast_cold |
-| Offset loop phase margin | at least 45 deg | 77.5 deg | 70.8 deg, fast_cold |
-| Reference start-up | at most 500 ns | 61 ns | 102 ns, slow_hot |
+| Transimpedance | at least 66 dBohm | 72.2 dBohm | 71.3 dBohm, fast_hot |
+| Low cut-off | at most 1 MHz | 0.33 MHz | 0.52 MHz, fast_cold |
+| -3 dB bandwidth | at least 400 MHz | 598 MHz | 451 MHz, slow_hot |
+| Peaking | at most 1.5 dB | 0.78 dB | 1.06 dB, fast_cold |
+| Input noise, 1 MHz to 1 GHz (.noise estimate) | at most 1.0 uA | 0.59 uA | 0.69 uA, fast_hot |
+| Wake-up after a long power-down or a 0.3 to 0.7 us pulse, dark | at most 2 us | 0.90 us | 1.51 us, slow_cold |
+| Power-down current | at most 20 uA | 0.04 uA | 8.96 uA, fast_hot |
+| Active current at tt | at most 24 mA | 19.3 mA | |
+| PRBS7 decision margin | at least 20 mV | 117.6 mV | 91.3 mV, slow_hot |
+| Slice phase margin | at least 50 deg | 64.8 deg | 60.0 deg, fast_cold |
+| Offset loop phase margin | at least 45 deg | 80.3 deg | 76.2 deg, fast_cold |
+| Reference start-up | at most 500 ns | 72 ns | 135 ns, slow_hot |
 | Sensitivity (model) | -14 dBm or better | not built | |
+
+The drawn slice alone, with Magic's netlist of one device a finger, keeps
+52.2 deg of phase margin at fast_cold (`signoff run signoff/ginslice_tia.toml`),
+and the drawn core alone 486 MHz at slow_hot (`signoff/ginslice_core.toml`).
 
 ## Sign-off
 
