@@ -52,7 +52,7 @@ def eye():
     axes.axhline(0, color="grey", linewidth=1)
     axes.set_xlabel("Time in two unit intervals (ps)")
     axes.set_ylabel("v(out) - v(ref) (mV)")
-    axes.set_title("PRBS7 at 1.25 Gb/s, -10 dBm, tt, schematic")
+    axes.set_title("PRBS7 at 1.25 Gb/s, -10 dBm, tt, core extracted")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/eye.png")
