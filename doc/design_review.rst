@@ -280,7 +280,7 @@ crossing and mismatch runs are ``signoff sim`` on benches/outside.toml
      - Timer and filter removed with the share servo; every loop timer is
        reset in power-down and starts from bias-good and rail-good.
      - wakeup row, worst of a long power-down and pulses of 0.3, 0.5 and
-       0.7 us: met at five corners, worst 1.51 us at slow_cold (main run).
+       0.7 us: met at five corners, worst 1.50 us at slow_cold (main run), worst draw 1.76 us.
    * - Q4
      - A 10 us supply ramp with pd low left the loop unsettled.
      - Timers held until both references and the rail are good.
@@ -290,7 +290,7 @@ crossing and mismatch runs are ``signoff sim`` on benches/outside.toml
      - Narrow NMOS mirror cascodes level xn with vsink, larger OTA mirrors,
        28 pF integrator, preset switches at zero drain-source voltage.
      - ``make capture`` (30 draws at five corners) and wakeup_mismatch at
-       three corners: mean plus 3 sigma 2.06 to 2.37 mV at four corners and 2.52 mV at fast_hot (listed in signoff/pending), capture margin 7.4 to 12.1 sigma; wakeup_mismatch met at three corners, and with the bias released 0.5 us late 1.19 to 1.48 us over 10 draws at tt.
+       three corners: mean plus 3 sigma 2.06 to 2.37 mV at four corners and 2.52 mV at fast_hot (listed in signoff/pending), capture margin 7.4 to 12.1 sigma; wakeup_mismatch met at three corners (at most 1.76 us, slow_cold), and with the bias released 0.5 us late 1.19 to 1.48 us over 10 draws at tt.
    * - Q6
      - Planted faults listed as tool faults.
      - Range checks printed as figures with rows of the project.

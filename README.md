@@ -41,7 +41,7 @@ doc/design_notes.rst the crossings of the ranges and the mismatch runs.
 | -3 dB bandwidth | at least 400 MHz | 598 MHz | 451 MHz, slow_hot |
 | Peaking | at most 1.5 dB | 0.78 dB | 1.06 dB, fast_cold |
 | Input noise, 1 MHz to 1 GHz (.noise estimate) | at most 1.0 uA | 0.59 uA | 0.69 uA, fast_hot |
-| Wake-up after a long power-down or a 0.3 to 0.7 us pulse, dark | at most 2 us | 0.90 us | 1.51 us, slow_cold |
+| Wake-up after a long power-down or a 0.3 to 0.7 us pulse, dark | at most 2 us | 0.90 us | 1.50 us, slow_cold |
 | Power-down current | at most 20 uA | 0.04 uA | 8.96 uA, fast_hot |
 | Active current at tt | at most 24 mA | 19.3 mA | |
 | PRBS7 decision margin | at least 20 mV | 117.6 mV | 91.3 mV, slow_hot |
