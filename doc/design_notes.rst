@@ -532,3 +532,13 @@ Every crossing meets every row with margin. The supply crossing of the first
 cut, ff at 125 C and 1.08 V, is kept as the rows transimpedance_low_supply,
 bandwidth_low_supply and function_low_supply of signoff/ginslice.toml
 (fast_hot with vdd = 1.08).
+
+4.9 Rail wake-up bench lost its current probe
+---------------------------------------------
+
+benches/railwake.sp stopped with no vector i(vis) after the slice reference
+took the place of the loop reference's output: the 0 V source that read the
+rail target current went with the old link. It now sits between the bias's
+``is`` output and the regulator again; at tt the rail settles 0.40 us after
+release (``signoff sim benches/outside.toml railwake --corner tt``, drawn
+slice extracted).

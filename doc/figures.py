@@ -67,17 +67,16 @@ def measured(specs):
             key = (line["row"], corner)
             value = float(line["value"])
             spec = specs.get(line["row"], {})
-            worse = key in table and (("min" in spec and value < table[key][0])
-                                      or ("max" in spec and value > table[key][0]))
+            worse = key in table and (("min" in spec and value < table[key])
+                                      or ("max" in spec and value > table[key]))
             if key not in table or worse:
-                table[key] = (value, line["netlist"])
+                table[key] = value
     return table
 
 
-def cell(entry, bench):
-    if entry is None:
+def cell(value, bench):
+    if value is None:
         return "-"
-    value, _ = entry
     mark = "s" if bench in UNDRAWN_BENCHES else "x"
     return f"{value:.4g} ({mark})"
 

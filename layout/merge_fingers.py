@@ -42,7 +42,7 @@ def parse(line):
 def merge(lines):
     groups = {}
     order = []
-    for index, line in enumerate(lines):
+    for line in lines:
         parsed = parse(line)
         if parsed is None:
             order.append(("line", line))
@@ -64,7 +64,7 @@ def merge(lines):
         fingers = sum(int(member[2].get("ng", "1")) for member in members)
         sums = {key: sum(number(member[2][key]) for member in members)
                 for key in ADDED if all(key in member[2] for member in members)}
-        fixed = " ".join(f"{key}={value}" for key, value in parameters.items() if key not in ADDED + ("ng",))
+        fixed = " ".join(f"{key}={value}" for key, value in item[4])
         added = " ".join(f"{key}={value:.6g}" for key, value in sums.items())
         merged.append(f"{name} {' '.join(nets)} {item[3]} {added} ng={fingers} {fixed}".rstrip())
     return merged

@@ -99,11 +99,17 @@ def wake_times(data, window=5e-3):
     times = []
     for number, release in enumerate(releases, start=1):
         later = rises[rises > release]
-        stop = rise_start(time, pd, release, later[0], supply) if len(later) else time[-1]
-        inside = (time >= release) & (time <= stop)
-        times.append(attempt(settled_after, time[inside], settled[inside], release,
+        times.append(attempt(release_time, time, pd, settled, release,
+                             later[0] if len(later) else None, supply,
                              f"wakeup after release {number}"))
     return times
+
+
+def release_time(time, pd, settled, release, rise, supply, what):
+    """Wake-up time of one release, judged up to the start of the next rise."""
+    stop = rise_start(time, pd, release, rise, supply) if rise is not None else time[-1]
+    inside = (time >= release) & (time <= stop)
+    return settled_after(time[inside], settled[inside], release, what)
 
 
 def rise_start(time, pd, release, rise, supply):
