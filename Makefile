@@ -7,14 +7,21 @@ PYTHON  ?= python3
 CORNERS := tt slow_hot slow_cold fast_hot fast_cold
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: eye check test signoff stimulus rppdnoise leakage dark capture plots gds layout layoutplot
+PACKAGES := numpy scipy pytest klayout matplotlib
 
-# PRBS7 eye at the typical corner and its decision margin
-eye:
+.PHONY: setup eye check test signoff stimulus rppdnoise leakage dark capture plots gds layout
+
+# Python packages that the model, the tests and the plots import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
+# PRBS7 eye at the typical corner, its decision margin, and build/eye.png
+eye: setup
 	signoff sim $(CONFIG) prbs --corner tt
+	$(PYTHON) doc/plots.py eye build/signoff/ginslice.sim.prbs/spec/prbs/tt build/eye.png
 
 # tests, the drawn cells, then the whole sign-off run of every configuration
-check: test layout signoff
+check: setup test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +57,7 @@ capture:
 	    $(PYTHON) benches/tabulate.py $$corner || exit 1; \
 	done
 
+# datasheet plots and the core picture from the last sign-off run
 plots:
 	$(PYTHON) doc/plots.py
 
@@ -59,14 +67,10 @@ gds:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ginslice.tcl < /dev/null
 	test -s build/layout/ginslice_core.gds && test -s build/layout/ginslice_tia.gds
 
-# Magic's extraction, and the extracted netlists with parallel fingers merged
-# that the macro benches simulate
+# Magic's extraction without resistance, and the extracted netlists with
+# parallel fingers merged that the macro benches simulate
 layout: gds
-	signoff extract signoff/ginslice_core.toml ginslice_core ginslice_tia
+	signoff extract layout/extract.toml ginslice_core ginslice_tia
 	for cell in ginslice_core ginslice_tia; do \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; \
 	done
-
-# picture of the drawn core
-layoutplot:
-	$(PYTHON_EXE) doc/layout_png.py

@@ -34,7 +34,7 @@ Cref    ref   0     150f
 set wr_singlescale
 set wr_vecnames
 
-ac dec 40 100k 5g
+ac dec 40 10k 5g
 let zmag = mag(v(out) - v(ref))
 wrdata noise_ac.dat zmag
 

@@ -4,6 +4,12 @@
 .include photodiode.inc
 .include unit_load.inc
 
+* Wire estimates: a slice output to its adder unit, and out with its next
+* stage shared among the eight unit loads. The link model passes in the
+* values of the extracted core.
+.param cw_slice=15f cw_sum=15f
+.param cw_unit={(150e-15 + cw_sum) / 8}
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
@@ -45,50 +51,50 @@ XRr0    r0    vss   vss        rppd w=0.5u l=19u b=0
 Xpd1    in1   cath  photodiode_piece
 Iph     cath  in1   dc 5.25u ac 1
 Xs1     in1   out   out   vs    vg    rail  pd    vdds  vss   ginslice_tia
-Xu1     out   pd    vdd   vss   unit_load
-Cw_out  out   vss   15f
+Xu1     out   pd    vdd   vss   unit_load cw={cw_unit}
+Cw_out  out   vss   {cw_slice}
 
 Xpd2    in2   cath  photodiode_piece
 Iph2    cath  in2   dc 5.25u ac 1
 Xs2     in2   s2    s2    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu2     s2    pd    vdd   vss   unit_load
-Cw_s2   s2    vss   15f
+Xu2     s2    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s2   s2    vss   {cw_slice}
 
 Xpd3    in3   cath  photodiode_piece
 Iph3    cath  in3   dc 5.25u ac 1
 Xs3     in3   s3    s3    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu3     s3    pd    vdd   vss   unit_load
-Cw_s3   s3    vss   15f
+Xu3     s3    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s3   s3    vss   {cw_slice}
 
 Xpd4    in4   cath  photodiode_piece
 Iph4    cath  in4   dc 5.25u ac 1
 Xs4     in4   s4    s4    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu4     s4    pd    vdd   vss   unit_load
-Cw_s4   s4    vss   15f
+Xu4     s4    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s4   s4    vss   {cw_slice}
 
 Xpd5    in5   cath  photodiode_piece
 Iph5    cath  in5   dc 5.25u ac 1
 Xs5     in5   s5    s5    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu5     s5    pd    vdd   vss   unit_load
-Cw_s5   s5    vss   15f
+Xu5     s5    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s5   s5    vss   {cw_slice}
 
 Xpd6    in6   cath  photodiode_piece
 Iph6    cath  in6   dc 5.25u ac 1
 Xs6     in6   s6    s6    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu6     s6    pd    vdd   vss   unit_load
-Cw_s6   s6    vss   15f
+Xu6     s6    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s6   s6    vss   {cw_slice}
 
 Xpd7    in7   cath  photodiode_piece
 Iph7    cath  in7   dc 5.25u ac 1
 Xs7     in7   s7    s7    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu7     s7    pd    vdd   vss   unit_load
-Cw_s7   s7    vss   15f
+Xu7     s7    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s7   s7    vss   {cw_slice}
 
 Xpd8    in8   cath  photodiode_piece
 Iph8    cath  in8   dc 5.25u ac 1
 Xs8     in8   s8    s8    vs    vg    rail  pd    vdd   vss   ginslice_tia
-Xu8     s8    pd    vdd   vss   unit_load
-Cw_s8   s8    vss   15f
+Xu8     s8    pd    vdd   vss   unit_load cw={cw_unit}
+Cw_s8   s8    vss   {cw_slice}
 
 * replica slice, dummy piece and its reference unit
 XCdum   inr   vss              cap_cmim w=34.2u l=34.2u
@@ -107,7 +113,6 @@ set wr_vecnames
 
 op
 
-
 let idd_ma = -1e3 * (i(vdds) + i(vddr) / 9)
 let is_ua  = 1e6 * @n.xreg.xmdio.nsg13_lv_nmos[ids]
 let rail_v = v(rail)
@@ -116,7 +121,10 @@ print idd_ma is_ua rail_v out_v
 
 ac dec 40 100k 20g
 let zmag = mag(v(out))
+let zre  = real(v(out))
+let zim  = imag(v(out))
 wrdata slice_ac.dat zmag
+wrdata slice_response.dat zre zim
 
 * The plot numbers run on after the op plots of the search, so the spectrum
 * is taken as the plot before the integrated noise.

@@ -5,7 +5,7 @@
 * devices. An ideal integrator on its gate stands in for the share servo: it
 * holds the unit drain at the servo's level, 0.62 of vdd, and leaves the gate
 * grounded for signal as the servo's 20 pF does. Rpb gives the gate a DC path.
-.subckt unit_load a pd vdd vss
+.subckt unit_load a pd vdd vss cw=21f
 XMu     refu  a     vss   vss  sg13_lv_nmos w=14u l=0.13u ng=2
 XMhdr   vddh  pd    vdd   vdd  sg13_lv_pmos w=8u  l=0.13u
 XRl1    vddh  rmid  vss        rppd w=1u l=6.8u b=0
@@ -15,5 +15,5 @@ Evt     vt    vss   vdd   vss  0.62
 Gsv     vss   pbias refu  vt   1m
 Cpb     pbias vss   1u
 Rpb     pbias vdd   1g
-Cw_refu refu  vss   21f
+Cw_refu refu  vss   {cw}
 .ends unit_load

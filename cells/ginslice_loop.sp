@@ -83,11 +83,14 @@ XMi2n   run   preset vss  vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inver
 XMi2p   run   preset vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       ; twice the NMOS for a mid-rail trip
 
 * acquire timer
-* The RC ends acquire at least 0.5 us after the preset with bcs passives. The
+* The timer is held at zero while the preset runs, so a pd pulse too short to
+* discharge its 4 pF still restarts acquire with the preset it restarts. The
+* RC ends acquire at least 0.5 us after the preset with bcs passives. The
 * loop benches force acquire_rc to select a mode.
-XRacq   go    acquire_rc vss   rppd w=0.5u l=692u b=0            ; 360 kohm
-XCacq   acquire_rc vss         cap_cmim w=51.6u l=51.6u          ; 4 pF, 1 us at typical
+XRacq   go    acquire_rc vss   rppd w=0.5u l=623u b=0            ; 324 kohm, 0.9 us from the end of the preset at typical
+XCacq   acquire_rc vss         cap_cmim w=51.6u l=51.6u          ; 4 pF
 XMarst  acquire_rc pd  vss vss sg13_lv_nmos w=0.5u l=0.13u       ; resets the timer in power-down
+XMarp   acquire_rc preset vss vss sg13_lv_nmos w=0.5u l=0.13u    ; holds the timer during the preset, 4 pF in 30 ns
 XMi3n   acq   acquire_rc vss vss sg13_lv_nmos w=0.5u l=0.13u     ; minimum inverter
 XMi3p   acq   acquire_rc vdd vdd sg13_lv_pmos w=1u  l=0.13u      ; twice the NMOS for a mid-rail trip
 XMi4n   acqn  acq   vss   vss  sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter

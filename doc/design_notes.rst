@@ -453,6 +453,63 @@ from 1e-4 to 1e-3, which moved the wake-up at slow_cold by 3 ns and cut its
 run time by more than half. With a 10 ns largest step one tt draw stopped on
 a time step too small at a pd release, and 5 ns was kept.
 
+4.9 Rail wake-up bench lost its current probe
+---------------------------------------------
+
+benches/railwake.sp stopped with no vector i(vis) after the slice reference
+took the place of the loop reference's output: the 0 V source that read the
+rail target current went with the old link. It now sits between the bias's
+``is`` output and the regulator again; at tt the rail settles 0.40 us after
+release (``signoff sim benches/outside.toml railwake --corner tt``, drawn
+slice extracted).
+
+4.10 A pd glitch restarted the preset but not acquire
+-----------------------------------------------------
+
+A pd pulse of 5 to 20 ns from steady operation discharged the preset delay
+(0.7 pF) but left the acquire timer (4 pF, reset by the same 0.5 um device)
+near its threshold, so the preset ran again and the loop then settled from
+the preset level in track mode alone: 1.90 us at slow_cold after a 10 ns
+pulse, and over 2 us in 3 of 10 mismatch draws. Fix: the acquire timer is
+held at zero while the preset runs (XMarp), so every preset is followed by a
+whole acquire, and its resistor is 10% shorter (324 kohm), since acquire now
+counts from the end of the preset. The wakeup bench gained a 10 ns pulse.
+At slow_cold the five releases take 1.68 to 1.69 us and 0.79 us after the
+glitch, and the ten mismatch draws at most 1.71 us (``signoff sim
+signoff/ginslice.toml wakeup --corner slow_cold``, drawn core extracted).
+
+4.11 Current density and wire resistance of the drawn cells
+-----------------------------------------------------------
+
+The first drawing carried each slice's stage-1 current (1.24 mA at
+fast_hot) through single Via2 to Via4 cuts (0.4 mA a cut) and 0.42 um
+tracks, and was extracted with capacitance only. The vias and tracks were
+sized by current to half the kit's limits, and the drawn cells' own rows
+moved to netlists with wire resistance. On those the core gave 341.6 MHz at
+slow_hot against its 400 MHz row: the series resistance from the input pins
+to the stage-1 gates was 79 ohm, and the sources of every stage returned
+through a resistive vss network (shorting every vss piece of the netlist gave
+about 440 MHz). Fix: 3 um input tracks with via arrays (9.8 ohm), a supply
+bar pin every micron so that each source row meets its strap as one plate,
+5 um slice vss straps, 4.2 um TopMetal2 bars at 10 um pitch, 12 um spines,
+and wider Via1 coverage of the fingers. The core then gives 411.4 MHz at
+slow_hot and 522.3 MHz at tt, and the slice 54.2 deg at fast_cold
+(``signoff run signoff/ginslice_core.toml`` and
+``signoff/ginslice_tia.toml``). The capacitance-only netlists give
+453.5 MHz for the same core at slow_hot, so the macro benches, which use
+them, read about 9% high in bandwidth. The whole macro with the resistance
+of both drawn cells gives 388.8 MHz at slow_hot (``signoff sim
+benches/rc.toml ac --corner slow_hot``), against 427.6 MHz in the sign-off
+run: the bandwidth row is missed there, and stands open in signoff/pending.
+At tt it gives 497.2 MHz against 563.6 MHz; the other corners were not run.
+
+The worst uses of the current limits at fast_hot, from the new GDS and the
+schematic operating point: stage-1 drain and d1 track 48%, the slice header
+and pass device 58% if one section carried all, the adder header 47%, the
+``out`` track 47%; the adder unit's shared source strip of Metal1 (two
+fingers, 0.3 um) carries 0.29 mA against 0.36 mA (80%), which four fingers
+in the unit would halve.
+
 5 Crossings of the ranges
 =========================
 
@@ -533,12 +590,62 @@ cut, ff at 125 C and 1.08 V, is kept as the rows transimpedance_low_supply,
 bandwidth_low_supply and function_low_supply of signoff/ginslice.toml
 (fast_hot with vdd = 1.08).
 
-4.9 Rail wake-up bench lost its current probe
----------------------------------------------
+6 The link model
+================
 
-benches/railwake.sp stopped with no vector i(vis) after the slice reference
-took the place of the loop reference's output: the 0 V source that read the
-rail target current went with the old link. It now sits between the bias's
-``is`` output and the regulator again; at tt the rail settles 0.40 us after
-release (``signoff sim benches/outside.toml railwake --corner tt``, drawn
-slice extracted).
+6.1 Model bandwidth 11% above the path without the core's wiring
+----------------------------------------------------------------
+
+The first composition put the path at 590 MHz at slow_cold against 531 MHz
+for the transistor path, an error of 11.2% (``signoff sim
+signoff/ginslice.toml model --corner slow_cold``, slice and core
+extracted). Probing the slice outputs inside the extracted core showed both
+blocks slower there than in their benches: the slice 634 against 678 MHz and
+the adder unit 942 against 1172 MHz. The adder bench had no wire on ``out``,
+where the drawn core adds 120 fF, and the slice bench carried a 15 fF
+estimate on each slice output where the core adds 3.9 fF over the slice's
+own. Fix: the model reads both from the extracted core netlist and passes
+them to the slice and adder benches, the ``out`` wire also into the share of
+the adder load on each slice's unit. The error fell to 1.8% at slow_cold.
+
+6.2 Mismatch operating points through the transient solver
+----------------------------------------------------------
+
+Each dark operating point of the whole path at slow_cold failed its gmin and
+source stepping and was found by ngspice's transient operating point, 25 s a
+draw, or 13 minutes for 30 draws at one corner. Fix: the model solves the
+corner's nominal operating point once and starts each draw from it with
+.nodeset on every node; a draw then takes 1.3 s and gives the same offset
+within 0.2 uV (three draws compared at slow_cold).
+
+6.3 No low cut-off for a weak loop
+----------------------------------
+
+With the loop's output mirror at a quarter of its width (the planted fault
+loop_mirror_finger_width) the path's low cut-off fell below 100 kHz, where
+the path run's AC sweep began, and the model stopped with no figure, which
+sign-off counts as no catch. Fix: the AC sweep of benches/noise.sp starts at
+10 kHz. The fault then gives a -58 mV offset and a sensitivity of -12.0 dBm
+at tt on the schematic (``signoff sim signoff/ginslice.toml model --corner
+tt --schematic`` on a patched copy).
+
+6.4 Fit orders
+--------------
+
+A slice fitted with one zero and three poles misses its response by 59%
+over 1 MHz to 10 GHz; two zeros and four poles meet it within 1.4% at
+slow_cold, and one more pole adds a cancelling pair that may land in the
+right half-plane, which the fit refuses. The adder unit needs its low
+doublet (a 2.4% step near 8 MHz from the share servo): two zeros and four
+poles meet it within 1%.
+
+6.5 Faults of the slice that the sensitivity does not reach
+-----------------------------------------------------------
+
+Two slips of the slice were simulated as candidates for the model's planted
+fault, each on the schematic at tt with the model bench: the feedback
+resistor at half its length gave -15.4 dBm (R_T 65.3 dBohm, noise
+0.93 uA), and the stage-1 device at a quarter of its width -16.1 dBm
+(bandwidth 321 MHz), against -17.7 dBm for the unchanged schematic. Neither
+crosses the -14 dBm limit, so the planted fault is a slip in the offset loop
+instead, whose offset moves the threshold.

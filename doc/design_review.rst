@@ -10,7 +10,7 @@ against the specification and its limits, and was fixed as the table states.
 No limit was eased. A second reading of the plan against the sign-off
 requirements added case S1. The last column names the run that covers each
 finding and its result on the first cut. Unless it says otherwise, a result
-comes from ``signoff run signoff/ginslice.toml`` on the schematic (section 2
+comes from ``signoff run signoff/ginslice.toml`` on the schematic (section 5
 gives the runs), and "later" marks a run that belongs to the corner, layout or
 model work.
 
@@ -37,7 +37,7 @@ model work.
      - A PMOS share mirrored from replica units carries part of the adder
        current; the ref unit carries one eighth of it.
      - ac zt_dbohm at slow_hot 66.9 dBohm, worst 66.06 dBohm at fast_hot.
-       Dark out level per corner from ``make dark`` (section 2). The table of
+       Dark out level per corner from ``make dark`` (section 5). The table of
        unit gain per corner is later.
    * - R3
      - The low cut-off rises with the average photocurrent, so a bench at
@@ -120,7 +120,7 @@ model work.
        at fast_hot.
      - serious
      - Headers and switches sized after a one-device leakage run.
-     - ``make leakage`` (section 2) and pdcur at fast_hot: 12.7 uA.
+     - ``make leakage`` (section 5) and pdcur at fast_hot: 12.7 uA.
    * - R13
      - Whole-macro transients at a fine step would take 30 minutes in CI.
      - moderate
@@ -327,7 +327,74 @@ crossing and mismatch runs are ``signoff sim`` on benches/outside.toml
      - gm R gains of all three stages held by the rail.
      - stb and ac at five corners and the crossings: stb and ac met at five corners and the crossings.
 
-4 Runs
+4 Review of the drawn macro
+===========================
+
+After the corner and layout work, the drawn and extracted macro was read
+again by a reviewer with no part in it, from its cells, layout script,
+benches, configurations and results, with 15 single-corner ``signoff sim``
+runs of its own and geometry read from the GDS. It reported three faults
+with failing cases and no others; its other checks (wake-up spread over 30
+draws, all light on two pieces, supply and ground drop and the ``out``
+track's resistance by hand, symmetry of the extracted pieces and slice
+outputs) found no failing case. The blocks that are not drawn (reference
+unit, replica, regulator, loop, bias) could not be read for matching
+against the drawn adder.
+
+.. list-table:: Findings on the drawn macro
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - L1
+     - Current density at fast_hot: each slice's stage-1 current (1.24 mA)
+       through single Via2 to Via4 cuts (0.4 mA a cut) and 0.42 um tracks
+       (0.84 mA), stage 2 (0.79 mA) and each adder unit drain (0.52 mA)
+       through single cuts, the adder load current (1.12 mA) along a
+       0.42 um ``out`` track.
+     - serious
+     - Via arrays and tracks sized by current at fast_hot to half the
+       kit's limits (layout/ginslice.tcl): Rd1 heads 27 Via1 and 18 Via2
+       cuts, d1 and drain bars 1.3 um, d2 1.1 um, ``out`` 1.6 um, unit
+       drains 9 Via3 and Via4 cuts, vss straps 5 um and spines 12 um.
+     - A table of every DC path from the new GDS against the limits (design
+       notes 4.11): 48% at most, except the adder unit's two-finger source
+       strip of Metal1 at 80%, which needs four fingers in the unit (open).
+   * - L2
+     - Wire and via resistance is not extracted; six single cuts in series
+       with each stage load (about 61 ohm on Rd1) take the slice phase
+       margin on Magic's netlist at fast_cold from 52.2 to 49.6 deg (46.6
+       deg at 20 ohm a cut). The merged netlist's gate-drain capacitance is
+       that of one multi-finger device (25 fF for stage 1) where Magic's
+       per-finger netlist gives 40 fF.
+     - serious
+     - The rows of the drawn slice and core are judged on netlists with
+       wire resistance (``parasitics = "rc"``); the core's input tracks,
+       source connections and vss network were widened until its bandwidth
+       met its row. The macro benches keep the capacitance-only netlists
+       with merged fingers, for run time.
+     - ``signoff run signoff/ginslice_tia.toml``: 54.2 deg at fast_cold,
+       58.9 deg at tt. ``signoff run signoff/ginslice_core.toml``:
+       411.4 MHz at slow_hot, 522.3 MHz at tt (341.6 MHz before the vss and
+       input changes). The whole macro with resistance:
+       388.8 MHz at slow_hot (``signoff sim benches/rc.toml ac``), below
+       the 400 MHz limit; open in signoff/pending.
+   * - L3
+     - A 5 to 20 ns pd pulse discharges the preset delay but not the 4 pF
+       acquire timer, so the preset reruns without acquire: 1.90 us at
+       slow_cold after 10 ns, over 2 us in 3 of 10 draws.
+     - serious
+     - The acquire timer is held at zero while the preset runs, its
+       resistor 10% shorter; the wakeup bench gains a 10 ns pulse.
+     - wakeup at slow_cold: 0.79 us after the glitch, 1.69 us at most
+       over the five releases, 1.71 us over ten draws (design notes 4.10);
+       main run: wakeup and wakeup_mismatch rows.
+
+5 Runs
 ======
 
 The runs named above are listed below. The first three are part of CI; the

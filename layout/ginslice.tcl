@@ -64,7 +64,15 @@ set load_devices {
 # Rules and widths (um)
 # ------------------------------------------------------------------------------
 # The slice tracks take twice the core pitch, which keeps the sidewall coupling
-# between stage nodes low.
+# between stage nodes low. Wires and via arrays of nets that carry a supply,
+# stage, unit or load current keep to half the kit's current limits at
+# fast_hot, 125 C (2 mA/um of Metal2 to Metal5, 0.4 mA a Via1 to Via4 cut,
+# 1.4 mA a TopVia1 cut); stage nets stay narrow at gate pins, which carry none.
+# The stage and unit currents return through the vss straps, bars and spines,
+# whose resistance degenerates all eight slices at once: bars of 4.2 um take
+# two TopVia2 cuts where they cross a strap, and the vss straps of the strip
+# and the slice are wider than the others. The input track is wide because its
+# resistance adds to the slice's input resistance against the piece.
 set grid         0.005
 set device_gap   0.8
 set well_gap     1.6
@@ -73,16 +81,19 @@ set slice_pitch  1.6
 set track_width  0.4
 set strap_width  2.6
 set signal_wire  0.3
-set wide_nets    {vdd 2.0 vss 1.2 rail 2.0 vsw 2.0 vddh 1.2}
+set wide_nets    {vdd 2.0 vss 1.6 rail 2.0 vsw 2.0 vddh 1.2 in 3.0}
+set stage_nets   {d1 1.3 d2 1.1 out 1.6}
 set via_min      {1 0.3 2 0.3 3 0.3 4 0.3 5 0.62 6 1.9}
 set metal_min    {1 0.42 2 0.42 3 0.42 4 0.42 5 0.42 6 1.64 7 2.0}
 set slice_gap    2.0
 set decap_gap    1.0
-set bar_width    3.0
-set bar_pitch    20.0
+set bar_width    4.2
+set bar_pitch    10.0
 set strip_height 30
 set stub_length  1.5
-set spine_width  6.0
+set spine_width  12.0
+set center_strap 8.0
+set vss_strap    5.0
 
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build layout]
@@ -108,44 +119,68 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# Vias between metal levels low and high at (x, y); metals numbered 1 to 7
-proc stack {x y low high {size 0.3}} {
+# Via arrays between metal levels low and high over a width by height area at
+# (x, y), which Magic fills with as many cuts as fit; metals numbered 1 to 7
+proc stack {x y low high {width 0.3} {height ""}} {
     global via_min metal_min
+    if {$height eq ""} {set height $width}
     if {$low > $high} {lassign [list $high $low] low high}
     for {set level $low} {$level < $high} {incr level} {
-        set cut [expr {max($size, [dict get $via_min $level])}]
         set upper [expr {$level + 1}]
         set surround [expr {$level == 5 ? 0.32 : 0.06}]
-        square m$level $x $y [expr {max($cut + 0.12, [dict get $metal_min $level])}]
-        square m$upper $x $y [expr {max($cut + 2 * $surround, [dict get $metal_min $upper])}]
-        square via$level $x $y $cut
+        set cut_x [expr {max($width, [dict get $via_min $level])}]
+        set cut_y [expr {max($height, [dict get $via_min $level])}]
+        foreach layer [list m$level m$upper] margin [list 0.06 $surround] \
+            minimum [list [dict get $metal_min $level] [dict get $metal_min $upper]] {
+            centred $layer $x $y [expr {max($cut_x + 2 * $margin, $minimum)}] \
+                [expr {max($cut_y + 2 * $margin, $minimum)}]
+        }
+        centred via$level $x $y $cut_x $cut_y
     }
 }
 
-proc wire_width {net} {
-    global wide_nets signal_wire
+# Span of a line of count Via1 to Via4 cuts at Magic's 0.22 um spacing
+proc cut_span {count} {
+    return [expr {$count * 0.19 + ($count - 1) * 0.22 + 0.02}]
+}
+
+# Width of a net's wires from a pin on the given layer; Metal1 pins are gates
+# and ties
+proc wire_width {net {layer 3}} {
+    global wide_nets stage_nets signal_wire
     set net [lindex [split $net @] 0]
     if {[dict exists $wide_nets $net]} {return [dict get $wide_nets $net]}
+    if {$layer != 1 && [dict exists $stage_nets $net]} {return [dict get $stage_nets $net]}
     return $signal_wire
 }
 
-proc pad_width {net} {
-    return [expr {max([wire_width $net] + 0.12, 0.42)}]
+proc pad_width {net {layer 3}} {
+    return [expr {max([wire_width $net $layer] + 0.12, 0.42)}]
 }
 
 # Column spacing between two pins, from their pad widths
-proc separation {net_a net_b} {
-    return [expr {([pad_width $net_a] + [pad_width $net_b]) / 2.0 + 0.3}]
+proc separation {net_a net_b {layer_a 3} {layer_b 3}} {
+    return [expr {([pad_width $net_a $layer_a] + [pad_width $net_b $layer_b]) / 2.0 + 0.3}]
 }
 
-proc add_pin {net x y layer} {
+# Tracks of current-carrying nets take the width of their wires
+proc track_size {net} {
+    global track_width signal_wire
+    set width [wire_width $net]
+    return [expr {$width > $signal_wire ? $width : $track_width}]
+}
+
+# A pin on Metal3 takes vias up to 2 um wide; one on Metal1 up to 1 um, which
+# keeps a well tie's pads clear of the finger strips beside it, or as given
+proc add_pin {net x y layer {largest ""}} {
     global pins
-    lappend pins [list $net [snapped $x] [snapped $y] $layer]
+    if {$largest eq ""} {set largest [expr {$layer == 3 ? 2.0 : 1.0}]}
+    lappend pins [list $net [snapped $x] [snapped $y] $layer $largest]
 }
 
 proc port_label {name x y layer} {
@@ -197,7 +232,7 @@ proc place {cell bounds x y name {orientation 0}} {
 # side by side along a finger.
 proc mos_plan {model w l ng nets flip} {
     set labels [expr {$ng == 1 ? {D S G} : {D0 S1 G G0}}]
-    lassign [expr {$flip ? {+20 -20} : {-20 +20}}] drain_via source_via
+    lassign [expr {$flip ? {+45 -45} : {-45 +45}}] drain_via source_via
     set parameters [list w [expr {double($w) / $ng}] l $l nf $ng viagate 0 guard 0 \
         viadrn $drain_via viasrc $source_via]
     if {$ng > 1} {lappend parameters conn_gates 1}
@@ -215,14 +250,14 @@ proc mos_plan {model w l ng nets flip} {
     set g [dict get $nets g]
     set d [dict get $nets d]
     set s [dict get $nets s]
-    set gate_x [expr {$first - 0.65 - ([pad_width $g] - 0.42) / 2.0}]
-    set drain_x [expr {max($first, $gate_x + [separation $g $d])}]
+    set gate_x [expr {$first - 0.65 - ([pad_width $g 1] - 0.42) / 2.0}]
+    set drain_x [expr {max($first, $gate_x + [separation $g $d 1])}]
     set last_source [expr {$first + $pitch * (2 * (($ng - 1) / 2) + 1)}]
     set source_x [expr {max($last_source, $drain_x + [separation $d $s])}]
     set well_x $source_x
-    if {[dict get $nets b] ne $s} {set well_x [expr {$source_x + [separation $s [dict get $nets b]]}]}
-    set left [expr {min([lindex $bounds 0], $gate_x - [pad_width $g] / 2.0)}]
-    set right [expr {max([lindex $bounds 2], $well_x + [pad_width [dict get $nets b]] / 2.0)}]
+    if {[dict get $nets b] ne $s} {set well_x [expr {$source_x + [separation $s [dict get $nets b] 3 1]}]}
+    set left [expr {min([lindex $bounds 0], $gate_x - [pad_width $g 1] / 2.0)}]
+    set right [expr {max([lindex $bounds 2], $well_x + [pad_width [dict get $nets b] 1] / 2.0)}]
     set bar [expr {$gate_y + 0.45 + max(0.4, [wire_width $d], [wire_width $s])}]
     set reach [expr {$model eq "sg13_lv_pmos" ? $bar + 1.75 : $bar}]
     if {$model eq "sg13_lv_pmos"} {
@@ -231,10 +266,11 @@ proc mos_plan {model w l ng nets flip} {
     }
     return [dict create cell $cell bounds $bounds first $first pitch $pitch gate_y $gate_y \
         gate_x $gate_x drain_x $drain_x source_x $source_x well_x $well_x left $left \
-        right $right ng $ng nets $nets model $model reach $reach]
+        right $right ng $ng nets $nets model $model reach $reach w $w]
 }
 
 proc mos_draw {plan name x y flip} {
+    global wide_nets
     dict with plan {}
     place $cell $bounds $x $y $name
     set side [expr {$flip ? -1 : 1}]
@@ -245,7 +281,7 @@ proc mos_draw {plan name x y flip} {
     rect m1 [expr {$x + $gate_x - 0.21}] [expr {$gate_row - 0.105}] $gate_end [expr {$gate_row + 0.105}]
     rect m1 [expr {$gate_end - 0.3}] [expr {$y - $side * $gate_y - 0.105}] \
         [expr {$gate_end + 0.3}] [expr {$y - $side * $gate_y + 0.105}]
-    add_pin [dict get $nets g] [expr {$x + $gate_x}] $gate_row 1
+    add_pin [dict get $nets g] [expr {$x + $gate_x}] $gate_row 1 2.0
 
     # drain bar beyond the gate row, source bar beyond the opposite row
     foreach terminal {d s} parity {0 1} sign [list $side [expr {-$side}]] column [list $drain_x $source_x] {
@@ -254,14 +290,41 @@ proc mos_draw {plan name x y flip} {
         set outer [expr {$inner + $sign * max(0.4, [wire_width $net])}]
         set strips {}
         for {set k $parity} {$k <= $ng} {incr k 2} {lappend strips [expr {$x + $first + $k * $pitch}]}
+        # Strips of fingers 2 um or longer widen 0.3 um out from the middle,
+        # clear of the other terminal's vias, except the first, which passes
+        # the gate pin. Cuts keep 0.05 um of Metal2 and Metal3 at the bar
+        # edges (V2.c1, M3.c1).
+        set wide [expr {double($w) / $ng >= 2.0 ? min(0.76, 2 * $pitch - 0.26) : 0.2}]
+        set ends [list [expr {$x + $column - 0.1}] [expr {$x + $column + 0.1}]]
         foreach strip $strips {
+            set half [expr {$strip == $x + $first ? 0.1 : $wide / 2}]
             rect m2 [expr {$strip - 0.1}] $y [expr {$strip + 0.1}] $outer
-            rect via2 [expr {$strip - 0.1}] $inner [expr {$strip + 0.1}] $outer
+            rect m2 [expr {$strip - $half}] [expr {$y + $sign * 0.3}] [expr {$strip + $half}] $outer
+            set cut [expr {max($half - 0.06, 0.1)}]
+            rect via2 [expr {$strip - $cut}] [expr {$inner + $sign * 0.045}] \
+                [expr {$strip + $cut}] [expr {$outer - $sign * 0.045}]
+            lappend ends [expr {$strip - $half}] [expr {$strip + $half}]
         }
-        set ends [concat $strips [list [expr {$x + $column}]]]
-        rect m3 [expr {[tcl::mathfunc::min {*}$ends] - 0.1}] $inner \
-            [expr {[tcl::mathfunc::max {*}$ends] + 0.1}] $outer
-        add_pin $net [expr {$x + $column}] [expr {($inner + $outer) / 2.0}] 3
+        rect m3 [tcl::mathfunc::min {*}$ends] $inner [tcl::mathfunc::max {*}$ends] $outer
+
+        # the bar of a wide net takes a pin every micron up to the other
+        # terminal's column; their vias and branches join in one plate
+        set gap [separation [dict get $nets d] [dict get $nets s]]
+        if {$terminal eq "s"} {
+            set low [expr {max($x + $drain_x + $gap, [tcl::mathfunc::min {*}$strips])}]
+            set high [expr {$x + $source_x}]
+        } else {
+            set low [expr {$x + $drain_x}]
+            set high [expr {min($x + $source_x - $gap, [tcl::mathfunc::max {*}$strips])}]
+        }
+        set level [expr {($inner + $outer) / 2.0}]
+        add_pin $net [expr {$x + $column}] $level 3
+        if {![dict exists $wide_nets [lindex [split $net @] 0]]} continue
+        for {set k 1} {1} {incr k} {
+            set px [expr {$terminal eq "s" ? $x + $column - $k : $x + $column + $k}]
+            if {$px < $low - 1e-6 || $px > $high + 1e-6} break
+            add_pin $net $px $level 3
+        }
     }
 
     # well and its tie beyond the source bar
@@ -317,17 +380,28 @@ proc res_draw {plan name x y flip} {
             [expr {$x + $head_x + ($k + 1) * $pitch + $half}] [expr {$row + 0.2}]
     }
 
-    # end pins on Metal3 stubs
+    # end pins: two rows of Via1 and Via2 beyond each head, under a Metal3
+    # stub out to the pin column. The rows start 0.28 um out from the head's
+    # label, clear of the generator's own Via1 row.
+    set bar [expr {$w - 0.04}]
+    set offset [expr {0.28 + [cut_span 2] / 2}]
     foreach terminal {p m} head [list [list $head_x $head_y] [list $last_x $last_y]] \
         column [list $top_x $bottom_x] {
         lassign $head hx hy
+        set net [dict get $nets $terminal]
         set px [expr {$x + $hx}]
-        set py [expr {$y + $hy}]
-        stack $px $py 2 3
-        rect m3 $px [expr {$py - 0.21}] [expr {$x + $column}] [expr {$py + 0.21}]
-        add_pin [dict get $nets $terminal] [expr {$x + $column}] $py 3
+        set py [expr {$y + $hy + ($hy > 0 ? $offset : -$offset)}]
+        stack $px $py 1 3 [expr {$bar - 0.12}] [cut_span 2]
+        foreach layer {m1 m2} {
+            rect $layer [expr {$px - $bar / 2}] [expr {$y + $hy}] [expr {$px + $bar / 2}] $py
+        }
+        set size [pad_width $net]
+        rect m3 [expr {min($px - $bar / 2, $x + $column - $size / 2)}] [expr {$py - $size / 2}] \
+            [expr {max($px + $bar / 2, $x + $column + $size / 2)}] [expr {$py + $size / 2}]
+        add_pin $net [expr {$x + $column}] $py 3
     }
-    return [list [expr {$y + [lindex $bounds 1]}] [expr {$y + [lindex $bounds 3]}]]
+    set reach [expr {abs($head_y) + $offset + [cut_span 2] / 2 + 0.06}]
+    return [list [expr {$y + min([lindex $bounds 1], -$reach)}] [expr {$y + max([lindex $bounds 3], $reach)}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -425,7 +499,7 @@ proc strap_tie {x_lo x_hi y} {
 # share a row only where their spans leave a gap. A net name with @ is a
 # separate track of the net before the @.
 proc route {straps strap_layer edges fixed x_lo x_hi y_lo y_hi pitch} {
-    global pins track_width strap_width keepouts branches
+    global pins strap_width keepouts branches
     set by_net {}
     foreach pin $pins {dict lappend by_net [lindex $pin 0] $pin}
     set branches {}
@@ -434,43 +508,68 @@ proc route {straps strap_layer edges fixed x_lo x_hi y_lo y_hi pitch} {
     # straps, each pin to the nearest strap of its net
     set pads {}
     foreach strap $straps {
-        lassign $strap net y
-        rect m$strap_layer $x_lo [expr {$y - $strap_width / 2}] $x_hi [expr {$y + $strap_width / 2}]
+        lassign $strap net y size
+        if {$size eq ""} {set size $strap_width}
+        rect m$strap_layer $x_lo [expr {$y - $size / 2}] $x_hi [expr {$y + $size / 2}]
     }
     foreach net [lsort -unique [lmap strap $straps {lindex $strap 0}]] {
         if {![dict exists $by_net $net]} continue
         set levels [lmap strap $straps {expr {[lindex $strap 0] eq $net ? [lindex $strap 1] : [continue]}}]
         foreach pin [dict get $by_net $net] {
-            lassign $pin - x py layer
+            lassign $pin - x py layer largest
             set y [lindex [lsort -real -command [list nearer $py] $levels] 0]
-            set width [wire_width $net]
-            branch $net $x $py $layer $y $width
+            set width [wire_width $net $layer]
+            branch $net $x $py $layer $y $width $largest
+
+            # vias onto a TopMetal1 strap across all of it, and from a bar
+            # twice as long as the branch is wide; two TopVia2 cuts across a
+            # TopMetal2 strap wide enough
+            set across [lindex [lsearch -inline -exact -index 1 $straps $y] 2]
+            if {$across eq ""} {set across $strap_width}
             set size [expr {min($width, $strap_width - 0.7)}]
-            stack $x $y 4 $strap_layer $size
-            dict lappend pads $y $x
+            set length $size
+            if {$strap_layer == 6} {
+                if {$layer == 3} {set length [expr {2 * $size}]}
+                set size [expr {$across - 0.7}]
+            }
+            stack $x $y 4 $strap_layer $length $size
+            set top [expr {($size + 0.64) / 2}]
+            if {$strap_layer == 7 && $across >= 4.1} {
+                stack $x $y 6 7 1.9 3.9
+                set top [expr {max($top, 2.01)}]
+            }
+            dict lappend pads $y [list $x [expr {($length + 0.64) / 2}] $top]
             set half [expr {max($size, 0.62) / 2 + 0.06}]
-            lappend obstacles [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+            set side [expr {max($length, 0.62) / 2 + 0.06}]
+            set area [list [expr {$x - $side}] [expr {$y - $half}] [expr {$x + $side}] [expr {$y + $half}]]
+            lappend obstacles $area
+            lappend branches [concat [list $net] $area [list $net]]
         }
         dict unset by_net $net
     }
 
     # TopMetal1 under TopMetal2 straps, so that neighbouring pads merge
     if {$strap_layer == 7} {
-        dict for {y xs} $pads {
-            set xs [lsort -real $xs]
-            set start [lindex $xs 0]
-            set end $start
-            foreach x [concat [lrange $xs 1 end] 1e9] {
-                if {$x - $end > 4.0} {
-                    rect m6 [expr {$start - 1.01}] [expr {$y - 1.01}] [expr {$end + 1.01}] [expr {$y + 1.01}]
-                    set start $x
+        dict for {y list} $pads {
+            set list [lsort -real -index 0 $list]
+            lassign [lindex $list 0] x side half
+            set start [expr {$x - $side}]
+            set end [expr {$x + $side}]
+            foreach pad [concat [lrange $list 1 end] [list {1e9 0 0}]] {
+                lassign $pad x side next
+                if {$x - $side - $end > 4.0} {
+                    rect m6 $start [expr {$y - $half}] $end [expr {$y + $half}]
+                    set start [expr {$x - $side}]
+                    set half $next
                 }
-                set end $x
+                set end [expr {max($end, $x + $side)}]
+                set half [expr {max($half, $next)}]
             }
         }
     }
 
-    # track rows; a track keeps clear of the Metal5 pads under the straps
+    # track rows; a track keeps clear of the Metal5 pads under the straps and
+    # of the pads of tracks on other rows
     set rows {}
     for {set y $y_lo} {$y <= $y_hi} {set y [expr {$y + $pitch}]} {lappend rows [snapped $y]}
 
@@ -494,35 +593,36 @@ proc route {straps strap_layer edges fixed x_lo x_hi y_lo y_hi pitch} {
         [lmap span $spans {expr {[dict exists $fixed [lindex $span 0]] ? [continue] : $span}}]]
     foreach span $spans {
         lassign $span net low high mean
+        set reach [expr {[pad_width $net] / 2}]
+        set margin [expr {$reach + 0.3}]
         set candidates [lsort -real -command [list nearer $mean] $rows]
         if {[dict exists $fixed $net]} {set candidates [list [snapped [dict get $fixed $net]]]}
         set chosen ""
         foreach y $candidates {
             set free 1
-            if {[dict exists $used $y]} {
-                foreach taken [dict get $used $y] {
-                    lassign $taken a b
-                    if {$low < $b + 1.0 && $high > $a - 1.0} {set free 0}
-                }
+            foreach taken $used {
+                lassign $taken row a b other
+                if {abs($y - $row) < $reach + $other + 0.3 && $low < $b + 1.0 && $high > $a - 1.0} {set free 0}
             }
             foreach area $keepouts {
                 lassign $area a1 b1 a2 b2
-                if {$y > $b1 - 0.5 && $y < $b2 + 0.5 && $low < $a2 && $high > $a1} {set free 0}
+                if {$y > $b1 - $margin && $y < $b2 + $margin && $low < $a2 && $high > $a1} {set free 0}
             }
             foreach area $obstacles {
                 lassign $area a1 b1 a2 b2
-                if {$y > $b1 - 0.5 && $y < $b2 + 0.5 && $low - 0.5 < $a2 && $high + 0.5 > $a1} {set free 0}
+                if {$y > $b1 - $margin && $y < $b2 + $margin && $low - 0.5 < $a2 && $high + 0.5 > $a1} {set free 0}
             }
             if {$free} {set chosen $y; break}
         }
         if {$chosen eq ""} {error "no track row for $net"}
-        dict lappend used $chosen [list $low $high]
-        set half [expr {$track_width / 2}]
-        rect m5 [expr {$low - 0.21}] [expr {$chosen - $half}] [expr {$high + 0.21}] [expr {$chosen + $half}]
+        lappend used [list $chosen $low $high $reach]
+        set half [expr {[track_size $net] / 2}]
+        rect m5 [expr {$low - $reach}] [expr {$chosen - $half}] [expr {$high + $reach}] [expr {$chosen + $half}]
         foreach pin [dict get $by_net $net] {
-            lassign $pin - x py layer
-            branch $net $x $py $layer $chosen [wire_width $net]
-            stack $x $chosen 4 5
+            lassign $pin - x py layer largest
+            set width [wire_width $net $layer]
+            branch $net $x $py $layer $chosen $width $largest
+            stack $x $chosen 4 5 $width
         }
         dict set tracks $net $chosen
     }
@@ -536,17 +636,18 @@ proc nearer {target a b} {
     return [expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}]
 }
 
-# Metal4 from a pin at (x, y) on its own layer to the row at to_y. A bar pin
-# on Metal3 takes vias as wide as its net; a pin on Metal1 keeps its lower
-# pads narrow, clear of the finger strips beside it.
-proc branch {net x y layer to_y width} {
-    global branches
-    set size [expr {min($width, $layer == 3 ? 2.0 : 1.0)}]
+# Metal4 from a pin at (x, y) on its own layer to the row at to_y, with vias
+# as wide as the net up to the pin's largest. A wide branch is as wide as its
+# pads, so that two pads close together leave no notch between them.
+proc branch {net x y layer to_y width largest} {
+    global branches signal_wire
+    set size [expr {min($width, $largest)}]
     if {$layer != 4} {stack $x $y $layer 4 $size}
-    set half [expr {max($width, 0.42) / 2.0}]
+    set half [expr {max($width + 0.12, 0.42) / 2.0}]
+    set metal [expr {$width > $signal_wire ? 2 * $half : $width}]
     set y1 [expr {min($y, $to_y) - $half}]
     set y2 [expr {max($y, $to_y) + $half}]
-    rect m4 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+    rect m4 [expr {$x - $metal / 2.0}] $y1 [expr {$x + $metal / 2.0}] $y2
     lappend branches [list [lindex [split $net @] 0] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $net]
 }
 
@@ -623,7 +724,7 @@ proc bridge {net} {
 proc draw_slice {} {
     global slice_devices decaps slice_straps slice_edges slice_bars pins edit_cell
     global strap_width keepouts slice_ports slice_bounds bar_list bar_width bar_pitch
-    global slice_pitch slice_shared
+    global slice_pitch slice_shared vss_strap
     set edit_cell ginslice_tia
     cellname create $edit_cell
     load $edit_cell
@@ -640,9 +741,14 @@ proc draw_slice {} {
     set levels [dict values $slice_straps]
     set low [tcl::mathfunc::min {*}$levels]
     set high [tcl::mathfunc::max {*}$levels]
-    set straps [lmap {net y} $slice_straps {list $net $y}]
     set y_lo [expr {$low + $strap_width / 2 + 1.0}]
     set y_hi [expr {$high - $strap_width / 2 - 1.0}]
+
+    # the vss strap widens away from the tracks
+    set vss_y [expr {[dict get $slice_straps vss] - ($vss_strap - $strap_width) / 2}]
+    set straps [lmap {net y} $slice_straps {
+        expr {$net eq "vss" ? [list vss $vss_y $vss_strap] : [list $net $y]}
+    }]
 
     # shared lines on the lowest rows, the other tracks above them
     set fixed {}
@@ -651,20 +757,21 @@ proc draw_slice {} {
         set y_lo [expr {$y_lo + $slice_pitch}]
     }
     set tracks [route $straps 6 $slice_edges $fixed $x_lo $x_hi $y_lo $y_hi $slice_pitch]
-    strap_tie $x_lo $x_hi [dict get $slice_straps vss]
+    strap_tie $x_lo $x_hi $vss_y
     rect m6 $x_lo [expr {$far_y - $strap_width / 2}] $x_hi [expr {$far_y + $strap_width / 2}]
 
     # bars, each with TopVia2 onto the straps of its net
     lappend straps [list vss $far_y]
-    set bottom [expr {$low - $strap_width / 2}]
+    set bottom [expr {$vss_y - $vss_strap / 2}]
     set top [expr {$far_y + $strap_width / 2}]
     set bar_list {}
     for {set u [expr {$x_hi - 8.0}]} {$u > $x_lo + 4.0} {set u [expr {$u - $bar_pitch}]} {
         set net [lindex $slice_bars [expr {[llength $bar_list] % [llength $slice_bars]}]]
         rect m7 [expr {$u - $bar_width / 2}] $bottom [expr {$u + $bar_width / 2}] $top
         foreach strap $straps {
-            lassign $strap strap_net y
-            if {$strap_net eq $net} {stack $u $y 6 7 1.9}
+            lassign $strap strap_net y size
+            if {$size eq ""} {set size $strap_width}
+            if {$strap_net eq $net} {stack $u $y 6 7 [expr {$bar_width - 0.12}] [expr {$size - 0.12}]}
         }
         lappend bar_list [list $net $u]
     }
@@ -700,7 +807,7 @@ proc slice_at {x y orientation local} {
 proc draw_core {} {
     global pins edit_cell keepouts slice_bounds slice_ports slice_gap bar_list bar_width
     global strip_height stub_length unit_devices dummy_unit load_devices
-    global strap_width track_width track_pitch branches device_gap well_gap spine_width
+    global strap_width track_width track_pitch branches device_gap well_gap spine_width center_strap
     set edit_cell ginslice_core
     cellname create $edit_cell
     load $edit_cell
@@ -768,7 +875,7 @@ proc draw_core {} {
     set east [expr {max($bank_end, $end) + 4.0}]
 
     # routing over the strip
-    set straps [list [list vss $center] [list vdd [expr {$units_high + 2.5}]] \
+    set straps [list [list vss $center $center_strap] [list vdd [expr {$units_high + 2.5}]] \
         [list vdd [expr {$units_low - 2.5}]]]
     set edges {out east pbias east vsink@upper west vsink@lower west vg@upper west
         vg@lower west pd@upper west pd@lower west pd west}
@@ -808,7 +915,7 @@ proc draw_core {} {
     }
 
     # straps: the strip's, and over the banks the slice bars continued
-    set straps [lmap strap $straps {concat $strap $strap_width}]
+    set straps [lmap strap $straps {expr {[llength $strap] > 2 ? $strap : [concat $strap $strap_width]}}]
     foreach y [list $strip_high 0] orientation {90 90v} {
         foreach bar $bar_list {
             lassign $bar net u
@@ -826,7 +933,7 @@ proc draw_core {} {
     foreach strap $straps {
         lassign $strap net y size
         rect m7 $x_min [expr {$y - $size / 2}] $x_max [expr {$y + $size / 2}]
-        stack [dict get $spines $net] $y 6 7 1.9
+        stack [dict get $spines $net] $y 6 7 $spine_width $size
     }
     set levels [lmap strap $straps {lindex $strap 1}]
     set low [expr {[tcl::mathfunc::min {*}$levels] - 1.5}]

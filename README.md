@@ -22,45 +22,70 @@ bias (loop reference, slice reference, start-ups, bias-good) -> loop, servo, rai
 ginslice_tia and ginslice_core are drawn in Magic (layout/ginslice.tcl,
 `make layout` writes the GDS into build/layout) and every macro bench
 simulates them extracted; the other blocks are simulated from their
-schematics. doc/core_layout.png shows the drawn core.
+schematics. doc/core_layout.png shows the drawn core. The macro holds no
+clocked logic, so it has no logic bench, no OpenROAD flow and no logic
+fault.
+
+A link model (model/link.py, the command bench `model`) fits rational
+transfer functions to the slice and adder-unit responses of each corner,
+composes the path, takes the out-ref offset from 30 mismatch draws of the
+whole path, and computes the sensitivity of the PRBS7 eye at BER 1e-12
+(doc/datasheet.rst, section 4.2).
 
 ## Results
 
-The table gives the typical figure and the worst corner of each row. Every
-figure comes from `signoff run signoff/ginslice.toml` (five corners of 1.08
-to 1.32 V and -40 to 125 C), in which the drawn slice and core are simulated
-from their extracted netlists and the other blocks from their schematics;
-the start-up rows involve only the bias, a schematic. No figure comes from
-the model yet. doc/datasheet.rst has all five corners, and
-doc/design_notes.rst the crossings of the ranges and the mismatch runs.
+The table gives the typical figure and the worst corner of each row, from
+the CI run of `signoff run signoff/ginslice.toml` (five corners of 1.08 to
+1.32 V and -40 to 125 C). The transistor rows simulate the drawn slice and
+core from their extracted netlists (capacitance only, fingers merged) and
+the other blocks from their schematics; the start-up row involves only the
+bias, a schematic. The two model rows come from the link model, fitted to
+block runs of the same corner with the drawn cells extracted.
+doc/datasheet.rst has all five corners, and doc/design_notes.rst the
+crossings of the ranges and the mismatch runs.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
 | Transimpedance | at least 66 dBohm | 72.2 dBohm | 71.3 dBohm, fast_hot |
 | Low cut-off | at most 1 MHz | 0.33 MHz | 0.52 MHz, fast_cold |
-| -3 dB bandwidth | at least 400 MHz | 598 MHz | 451 MHz, slow_hot |
-| Peaking | at most 1.5 dB | 0.78 dB | 1.06 dB, fast_cold |
-| Input noise, 1 MHz to 1 GHz (.noise estimate) | at most 1.0 uA | 0.59 uA | 0.69 uA, fast_hot |
-| Wake-up after a long power-down or a 0.3 to 0.7 us pulse, dark | at most 2 us | 0.90 us | 1.50 us, slow_cold |
+| -3 dB bandwidth | at least 400 MHz | 564 MHz | 428 MHz, slow_hot |
+| Peaking | at most 1.5 dB | 0.77 dB | 1.05 dB, fast_cold |
+| Input noise, 1 MHz to 1 GHz (.noise estimate) | at most 1.0 uA | 0.57 uA | 0.67 uA, fast_hot |
+| Wake-up after a long power-down, a 0.3 to 0.7 us pulse or a 10 ns glitch, dark | at most 2 us | 0.90 us | 1.69 us, slow_cold (1.70 us over ten mismatch draws) |
 | Power-down current | at most 20 uA | 0.04 uA | 8.96 uA, fast_hot |
 | Active current at tt | at most 24 mA | 19.3 mA | |
-| PRBS7 decision margin | at least 20 mV | 117.6 mV | 91.3 mV, slow_hot |
-| Slice phase margin | at least 50 deg | 64.8 deg | 60.0 deg, fast_cold |
-| Offset loop phase margin | at least 45 deg | 80.3 deg | 76.2 deg, fast_cold |
+| PRBS7 decision margin | at least 20 mV | 111.6 mV | 85.9 mV, slow_hot |
+| Slice phase margin | at least 50 deg | 65.4 deg | 60.9 deg, fast_cold |
+| Offset loop phase margin | at least 45 deg | 80.3 deg | 76.3 deg, fast_cold |
 | Reference start-up | at most 500 ns | 72 ns | 135 ns, slow_hot |
-| Sensitivity (model) | -14 dBm or better | not built | |
+| Sensitivity, BER 1e-12 (model) | -14 dBm or better | -17.5 dBm | -16.6 dBm, slow_hot |
+| Model bandwidth against the transistor path (model) | at most 10% | 3.1% | 4.2%, fast_cold |
 
-The drawn slice alone, with Magic's netlist of one device a finger, keeps
-52.2 deg of phase margin at fast_cold (`signoff run signoff/ginslice_tia.toml`),
-and the drawn core alone 486 MHz at slow_hot (`signoff/ginslice_core.toml`).
+With wire resistance extracted, the drawn slice alone keeps 54.2 deg of
+phase margin at fast_cold (`signoff run signoff/ginslice_tia.toml`) and the
+drawn core alone 411.4 MHz at slow_hot (`signoff run
+signoff/ginslice_core.toml`), 9% below its capacitance-only figure. The
+whole macro with that resistance gives 388.8 MHz at slow_hot (`signoff sim
+benches/rc.toml ac --corner slow_hot`), below the 400 MHz limit: the sign-off
+run, with capacitance only, does not show this miss, which stands open in
+signoff/pending.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine. It
 runs every bench at every corner and holds each figure to the locked limits
 in signoff/ginslice.limits.toml. Only a last line of SIGNOFF PASS is signed
-off. At present the run ends SIGNOFF OPEN: every item that fails is listed
-with its reason in signoff/pending, which CI prints.
+off. In the last CI run all three configurations end SIGNOFF PASS.
+signoff/pending, which CI prints, lists the open items that the sign-off
+does not judge, each with its figure and reason; among them is the
+bandwidth at slow_hot with wire resistance, which misses its limit.
+
+Four slips are planted as patches in tests/faults/, and each must be caught:
+the loop OTA's inputs swapped (caught by the PRBS margin at tt, the loop
+high-pass depth and the loop gain), the bias start-up device stuck on (the
+reference current), the loop's output mirror netlisted at a quarter of its
+width (the model's sensitivity, through the offset it leaves), and the adder
+unit drains left off `out` in the drawn core (LVS).
 
 ## Commands
 
@@ -68,15 +93,19 @@ Two commands do everything on a fresh machine with the tool image:
 
 | Command | Action |
 |---|---|
-| `make eye` | the PRBS7 eye at the typical corner and its decision margin |
+| `make eye` | the PRBS7 eye at the typical corner: prints its decision margin and draws it in build/eye.png |
 | `make check` | the pytest tests, the drawn cells (`make layout`), then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs numpy, scipy, pytest and klayout with pip and runs
+Both first run `make setup`, which installs the Python packages that the
+model, the tests and the plots import (numpy, scipy, pytest, klayout and
+matplotlib) with pip. `.ci/run` installs make where it is missing and runs
 `make check`. The make targets `leakage`, `rppdnoise`, `dark` and `capture`
 run decks kept outside the sign-off on benches/outside.toml, which also holds
-the crossing corners (doc/design_notes.rst); `plots` redraws the datasheet
-plots and `layoutplot` the core picture, and `doc/figures.py` writes the
-datasheet's table of the rows, each from the last sign-off run.
+the crossing corners (doc/design_notes.rst), and benches/rc.toml runs the
+macro's ac bench on the netlists with wire resistance that `signoff run
+signoff/ginslice_core.toml` extracts; `plots` generates the datasheet
+plots and the core picture, and `doc/figures.py` the datasheet's tables,
+each from the last sign-off run.
 
 ## Files
 
@@ -84,7 +113,7 @@ datasheet's table of the rows, each from the last sign-off run.
 |---|---|
 | cells/ | one subcircuit a file |
 | benches/ | ngspice decks, the photodiode model, the PRBS7 stimulus and its generator |
-| model/ | measurement code of the benches |
+| model/ | measurement code of the benches and the link model |
 | signoff/ | configurations of the macro, the drawn slice and the drawn core, locked limits, pending list |
 | layout/ | Magic script that draws the slice and the core |
 | tests/ | pytest tests, planted faults in tests/faults/ |
