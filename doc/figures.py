@@ -9,12 +9,15 @@ slice and core as extracted or is the model of such runs; signoff's own
 column calls every such figure schematic, because the other blocks are not
 drawn."""
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from ginslice import MeasureError, simulate  # noqa: E402
+
 VALUES = ROOT / "build/signoff/ginslice/spec/values.csv"
 CONFIGS = (ROOT / "signoff/ginslice.limits.toml", ROOT / "signoff/ginslice.toml")
 TARGET = ROOT / "doc/figures.rst"
@@ -106,12 +109,15 @@ def cell(value, bench):
 
 
 def model_figures(corner):
-    """The figures that the model bench printed at one corner."""
+    """The figures of MODEL_FIGURES that the model bench printed at one corner."""
     log = RUNS / "model" / corner / "command.log"
     if not log.is_file():
         raise SystemExit(f"figures.py: {log} missing")
-    return {name: float(value) for name, value in
-            re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}
+    text = log.read_text()
+    try:
+        return {name: simulate.printed(text, name) for name, _, _ in MODEL_FIGURES}
+    except MeasureError as error:
+        raise SystemExit(f"figures.py: model at {corner}: {error}") from None
 
 
 def main():
@@ -146,9 +152,6 @@ def main():
         "     - Unit",
     ] + [f"     - {corner}" for corner in CORNERS]
     for name, label, unit in MODEL_FIGURES:
-        missing = [corner for corner in CORNERS if name not in model[corner]]
-        if missing:
-            raise SystemExit(f"figures.py: model figure {name} missing at {', '.join(missing)}")
         lines += [f"   * - {label}", f"     - {unit or '-'}"]
         lines += [f"     - {model[corner][name]:.4g}" for corner in CORNERS]
     TARGET.write_text("\n".join(lines) + "\n")
