@@ -36,10 +36,12 @@ whole path, and computes the sensitivity of the PRBS7 eye at BER 1e-12
 
 The table gives the typical figure and the worst corner of each row, from
 the CI run of `signoff run signoff/ginslice.toml` (five corners of 1.08 to
-1.32 V and -40 to 125 C). The transistor rows simulate the drawn slice and
-core from their extracted netlists (capacitance only, fingers merged) and
-the other blocks from their schematics; the start-up row involves only the
-bias, a schematic. The two model rows come from the link model, fitted to
+1.32 V and -40 to 125 C). The rows hold with the light spread evenly over
+the eight pieces and for average photocurrents from dark to 100 uA
+(-6.2 dBm), as doc/datasheet.rst section 4.1 states. The transistor rows
+simulate the drawn slice and core from their extracted netlists
+(capacitance only, fingers merged) and the other blocks from their
+schematics; the start-up row involves only the bias, a schematic. The two model rows come from the link model, fitted to
 block runs of the same corner with the drawn cells extracted.
 doc/datasheet.rst has all five corners, and doc/design_notes.rst the
 crossings of the ranges and the mismatch runs.
