@@ -15,8 +15,9 @@ PACKAGES := numpy scipy pytest klayout matplotlib
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
-# PRBS7 eye at the typical corner, its decision margin, and build/eye.png
-eye: setup
+# PRBS7 eye at the typical corner, its decision margin, and build/eye.png;
+# the drawn cells are built first, since the macro benches simulate them
+eye: setup layout
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) doc/plots.py eye build/signoff/ginslice.sim.prbs/spec/prbs/tt build/eye.png
 
