@@ -41,10 +41,10 @@ the eight pieces and for average photocurrents from dark to 100 uA
 (-6.2 dBm), as doc/datasheet.rst section 4.1 states. The transistor rows
 simulate the drawn slice and core from their extracted netlists
 (capacitance only, fingers merged) and the other blocks from their
-schematics; the start-up row involves only the bias, a schematic. The two model rows come from the link model, fitted to
-block runs of the same corner with the drawn cells extracted.
-doc/datasheet.rst has all five corners, and doc/design_notes.rst the
-crossings of the ranges and the mismatch runs.
+schematics; the start-up row involves only the bias, a schematic. The two
+model rows come from the link model, fitted to block runs of the same corner
+with the drawn cells extracted. doc/datasheet.rst has all five corners, and
+doc/design_notes.rst the crossings of the ranges and the mismatch runs.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
